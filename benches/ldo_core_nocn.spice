@@ -4,6 +4,5 @@
 .subckt ldo_core vin vss vbp vbn vref vfb vramp vout gate nccin en enb ncg ncgb
 XEA vin vss vbp vbn en ncgb ncg vref vfb vramp n1 gate ldo_ea
 XNCC vin vss en enb ncg ncgb nccin ncout ldo_ncc
-XCM vout n1 cap_cmim w={cm_side * 1u} l={cm_side * 1u}
-XCW1 ncout vss cparasitic c=10f
+XCM n1 vout cap_cmim w={cm_side * 1u} l={cm_side * 1u}
 .ends

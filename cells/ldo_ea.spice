@@ -41,7 +41,4 @@ XMR gate gate vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * POWER-DOWN
 XMOFF n1 en vin vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ n1 floats with stage 1 off, and XMG would then pull the gate down
 
-* WIRING
-XCW1 n1 vss cparasitic c=10f
-XCW2 gate vss cparasitic c=15f
 .ends

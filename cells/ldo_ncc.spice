@@ -40,7 +40,4 @@ XML2 l1 enb l2 vin sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XML3 l2 enb l3 vin sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML4 l3 enb vin vin sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRING
-XCW1 ni vss cparasitic c=5f
-XCW2 out vss cparasitic c=10f
 .ends
