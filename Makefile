@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 include mk/seq.mk
 include mk/gmid.mk
 
-.PHONY: all whole check test signoff sizing clean
+.PHONY: all whole check test signoff sizing crossings clean
 
 all: seq gmid whole
 
@@ -16,6 +16,10 @@ whole: seq
 
 sizing: gmid
 	$(PYTHON) scripts/sizing.py
+
+# Outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+crossings: seq
+	$(PYTHON) scripts/crossings.py
 
 test: seq
 	$(PYTHON) -m pytest -q tests
