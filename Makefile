@@ -6,12 +6,13 @@ JOBS ?= $(shell nproc)
 
 include mk/seq.mk
 include mk/gmid.mk
+include mk/layout.mk
 
 .PHONY: all whole check test signoff sizing clean
 
-all: seq gmid whole
+all: seq gmid layout whole
 
-whole: seq
+whole: seq layout
 	$(SIGNOFF) sim signoff/ldo.toml whole --corner tt -j $(JOBS)
 
 sizing: gmid
@@ -20,14 +21,14 @@ sizing: gmid
 test: seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit $$?; \
 	done
 
-check: test signoff
+check: test layout-rules signoff
 
 clean:
 	rm -rf build

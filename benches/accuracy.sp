@@ -1,6 +1,5 @@
 LDO output error, operating point with the enables held
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 .param iload=0.5m
 
 * SUPPLIES AND REFERENCE

@@ -1,6 +1,5 @@
 LDO load step, 0.5 to 1 mA in 50 ns, and the release from 5 to 0.5 mA
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 
 * SUPPLIES AND REFERENCE
 VIN vsup 0 {vdd}

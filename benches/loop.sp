@@ -1,5 +1,4 @@
 LDO loop gain at VOUT by Tian's method
-.include ../cells/ldo_core.spice
 .include ldo_probed.spice
 .param iload=0.5m ncg=1
 

@@ -1,5 +1,4 @@
 LDO negative-capacitance local loop, broken at the NCC input
-.include ../cells/ldo_core.spice
 .include ldo_probed.spice
 .param iload=0.5m
 

@@ -1,6 +1,5 @@
 LDO NCC input after settled load changes from 0.5 to 5 mA and back
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 
 * SUPPLIES AND REFERENCE
 VIN vsup 0 {vdd}

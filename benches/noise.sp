@@ -1,6 +1,5 @@
 LDO output noise, 10 Hz to 1 MHz, at 0.5 mA
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 .param iload=0.5m
 
 * SUPPLIES AND REFERENCE

@@ -1,6 +1,5 @@
 LDO power-down input current, enables reset, from a settled transient
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 
 * SUPPLIES AND REFERENCE
 VIN vsup 0 {vdd}

@@ -1,6 +1,5 @@
 LDO ground current at 0.5 mA load, from a settled transient
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 .param iload=0.5m
 
 * SUPPLIES AND REFERENCE

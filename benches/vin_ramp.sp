@@ -1,6 +1,5 @@
 LDO powering up with the core domain off: VIN ramps with VCORE at 0
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 
 * SUPPLIES AND REFERENCE
 VIN vsup 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,5 @@
 LDO wake from EN under the sequencer, 8 MHz clock
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 .include seq_harness.spice
 .param iload=5m
 

@@ -1,6 +1,5 @@
 LDO whole circuit under its sequencer: wake, load steps, core reset, core supply loss, power-down
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 .include seq_harness.spice
 
 * SUPPLIES AND REFERENCE

@@ -142,3 +142,62 @@ Sequencer timing
   so the set and reset of a latch never glitch or overlap.
 - en_ss is at edge 10, en_ncg at edge 34 and PG at edge 39, inside the 40 cycles (seq_ls at tt
   gives 0.32, 1.20, 4.20 and 4.81 us from EN).
+
+Drawn core
+----------
+
+ldo_core is drawn by ``layout/ldo_core.py`` (``make layout``). Figures here are from
+``signoff extract signoff/ldo_core.toml ldo_core`` and from benches run with
+``signoff sim ... --corner tt -j 2`` on the extraction, beside the same bench with
+``--schematic``.
+
+- **Untied wells and substrate.** The first build dropped each row's tie onto its track from a
+  point just above the tie strip's Metal1, so no tie reached its net. LVS reported every PMOS body
+  on a floating well and every NMOS body on an untied substrate. The drop now starts inside the
+  strip.
+- **One spine at the right of all rows.** With every row in one stack and the Metal3 trunks at
+  the right of the widest row, the Metal2 tracks ran up to 140 um and the trunks up to 200 um.
+  The extraction put 150 fF on the NCC input (xncc_ni), 95 fF on its output and 181 fF on n1,
+  and the NCC gain at 1 MHz (core_ncc_gain, tt) fell from 2.41 on the schematic to 1.91. The
+  rows now stand in two columns with the spine between them, the NCC amplifier row right under
+  CC and CN, and the 24 boost-sink fingers in two rows of 12. The same nets carry 72, 47 and
+  74 fF, and the gain is 2.22.
+- **Tracks crossing the spine.** In the first two-column build each column had its own Metal4
+  channel under its capacitors, and tracks from both columns met inside the spine at equal
+  heights. LVS found VOUT shorted to the NCC input (two Metal4 tracks) and the gate to ncgb (two
+  Metal2 tracks). One Metal4 channel under all the capacitors now has a track for each plate, and
+  tracks from the right column climb to Metal4 before they cross the spine.
+- **Corners of the tie ring.** The four ptap1 strips of the ring abut, and their Metal1 left
+  notches of 0.24 um at the corners (M1.b, four markers). A Metal1 patch fills each corner.
+- **NCC input and output side by side.** Under the capacitors the tracks of xncc_ni and ncout
+  were adjacent at 0.8 um pitch and coupled 16.6 fF. At 1.6 um pitch the coupling is 10.4 fF, most
+  of it now in the NCC's PMOS row.
+
+What the extraction costs, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - NCC gain at 1 MHz (core_ncc_gain)
+     - 2.41
+     - 2.22
+   * - phase margin, 0.5 mA, 1.62 V (loop)
+     - 59.1 deg
+     - 53.9 deg
+   * - UGF, 0.5 mA, 1.62 V (loop)
+     - 2.02 MHz
+     - 1.89 MHz
+   * - phase margin with the NCC input held, 0.5 mA (loop)
+     - 51.9 deg
+     - 48.3 deg
+   * - undershoot of the 0.5 to 1 mA step, 1.62 V (load_step)
+     - 34.6 mV
+     - 37.0 mV
+   * - overshoot of the 5 to 0.5 mA release, 1.62 V (load_step)
+     - 224 mV
+     - 232 mV
+
+The ss_cold and ff_hot corners of loop and load_step have not been run on the extraction yet.

@@ -19,22 +19,25 @@ def loop_body():
     return "\n".join(line for line in lines if not re.match(r"\s*\.include\b", line, re.I))
 
 
-def deck(core, cm_side=None):
-    parts = ["* ncg_gain run", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {core}", f".include {ROOT / 'benches/ldo_probed.spice'}"]
+def deck(core=None, cm_side=None):
+    """The loop deck on the netlist's ldo_core (the extraction once it is drawn), or on another core.
+    ngspice keeps a subcircuit's first definition, so another core goes in ahead of the netlist."""
+    parts = ["* ncg_gain run", f".include {os.environ['SIGNOFF_HEADER']}"]
+    parts += [f".include {core}"] if core else []
+    parts += [f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT / 'benches/ldo_probed.spice'}"]
     if cm_side is not None:
         parts.append(f".param cm_side={cm_side:.4f}")
     return "\n".join(parts + [loop_body(), ""])
 
 
-def loop_gain(folder, core, cm_side=None):
+def loop_gain(folder, core=None, cm_side=None):
     run_ngspice(deck(core, cm_side), folder, "loop.sp")
     return tian.measure(folder)
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    with_ncg = loop_gain(work / "ncg", ROOT / "cells/ldo_core.spice")
+    with_ncg = loop_gain(work / "ncg")
 
     results = {}
 

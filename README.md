@@ -7,8 +7,9 @@ Negative capacitance generation (NCG) at the pass gate cancels part of the gate 
 the Miller capacitor can be cut back for the same phase margin.
 
 This is the first cut: every analog block is hand-written SPICE on sg13_hv devices, rppd
-resistors and MIM capacitors, simulated as schematic with junction areas and estimated wire
-loads. No block is drawn yet.
+resistors and MIM capacitors, with junction areas and estimated wire loads. ldo_core is drawn
+(see Layout below), and every bench that instantiates it simulates its extraction. The other
+blocks are simulated as schematic.
 
 ## Block diagram
 
@@ -76,8 +77,30 @@ SPICE, no layout), at the corners each row names, worst case over the row's cond
 The plot is the loop gain at tt from the loop bench of the same run (Tian's method at VOUT),
 drawn by `python3 scripts/plot_loop.py OUT LABEL RUN_FOLDER ...`.
 
-The model, the sequencer's own bench and flow, and the drawn core are not built yet; their rows
-and every miss above stand in signoff/pending.
+The model and the sequencer's own bench and flow are not built yet; their rows and every miss
+above stand in signoff/pending.
+
+## Layout
+
+![ldo_core layout](doc/plots/ldo_core_layout.png)
+
+ldo_core (ldo_ea, ldo_ncc, Cm and CN) is drawn by `layout/ldo_core.py` from the kit's PCells,
+which KLayout generates into build/layout/pcells. The script reads every size from the three
+cell files, so a resized schematic is drawn again by `make layout`. The rows stand in two
+columns with the Metal3 spine between them: stage-1 sinks, cascodes, pair and mirror on the
+right under Cm, the NCC and the stage-1 bias on the left under CC and CN. The input pair (with
+the soft-start input) and the NCC pair are common-centroid with dummies, the mirrors and sinks
+interdigitated with dummies. Every row has its own tie strip, and a ptap1 ring surrounds the core.
+Its own analog configuration, signoff/ldo_core.toml, holds DRC, LVS, one row on the core alone
+and the layout fault.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 29,680 um2 | `signoff run signoff/ldo_core.toml -j 2` |
+| extracted wiring capacitance | 1,243 fF | same run |
+| NCC gain at 1 MHz, extracted (schematic) | tt 2.22 (2.41), ss_cold 2.08 (2.28), ff_hot 2.34 (2.54) | same run; schematic from `signoff sim ... --schematic` |
+| LU.b, largest N+ distance to a tie | 10.30 um of 20 um | `make layout-rules` |
+| smallest wide-line spacing margin | Metal4 0.86 um, Metal1 2.84 um | `make layout-rules` |
 
 ## Use
 
@@ -85,8 +108,8 @@ Two commands, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds the sequencer's compiled model for d_cosim and the gm/ID tables, and runs the whole-circuit bench at tt, printing its figures |
-| `make check` | runs the tests, then `signoff run` on each configuration in signoff/ |
+| `make` | builds the sequencer's compiled model for d_cosim, the gm/ID tables and the core's layout, and runs the whole-circuit bench at tt, printing its figures |
+| `make check` | runs the tests and the layout's rule margins, then `signoff run` on each configuration in signoff/ |
 
 `make sizing` prints the pole table of scripts/sizing.py (a small-signal nodal model of the loop
 on the gm/ID tables) for the chosen Cm, CN, replica ratio and pull-up.
@@ -101,4 +124,5 @@ everything that failed is listed in signoff/pending, which CI prints. ngspice 45
 and the IHP SG13G2 kit under $PDK_ROOT are required as well; `.ci/run` installs the Python
 packages in requirements.txt.
 
-The gm/ID plots in doc/plots are drawn by `make gmid-plots`, which needs matplotlib.
+The gm/ID plots in doc/plots are drawn by `make gmid-plots`, which needs matplotlib. The layout
+plot is drawn by `make layout-plot` with KLayout.
