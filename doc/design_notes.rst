@@ -167,8 +167,10 @@ ldo_core is drawn by ``layout/ldo_core.py`` (``make layout``). Figures here are 
   heights. LVS found VOUT shorted to the NCC input (two Metal4 tracks) and the gate to ncgb (two
   Metal2 tracks). One Metal4 channel under all the capacitors now has a track for each plate, and
   tracks from the right column climb to Metal4 before they cross the spine.
-- **Corners of the tie ring.** The four ptap1 strips of the ring abut, and their Metal1 left
-  notches of 0.24 um at the corners (M1.b, four markers). A Metal1 patch fills each corner.
+- **Corners of the tie ring.** The four ptap1 strips of the ring first abutted. Their Metal1
+  left notches of 0.24 um at the corners (M1.b, four markers), and once the ring grew, the kit's
+  contacts, which fill each strip up to its edges, came 0.16 um apart across the joints (Cnt.b,
+  12 markers). The side strips now stop 0.4 um short of the others, and Metal1 patches join them.
 - **NCC input and output side by side.** Under the capacitors the tracks of xncc_ni and ncout
   were adjacent at 0.8 um pitch and coupled 16.6 fF. At 1.6 um pitch the coupling is 10.4 fF, most
   of it now in the NCC's PMOS row.
@@ -199,5 +201,11 @@ What the extraction costs, at tt:
    * - overshoot of the 5 to 0.5 mA release, 1.62 V (load_step)
      - 224 mV
      - 232 mV
+   * - UGF ratio with and without CN (ncg_gain, comparison core schematic in both)
+     - 1.164
+     - 1.077
 
-The ss_cold and ff_hot corners of loop and load_step have not been run on the extraction yet.
+The ss_cold and ff_hot corners of loop, load_step and ncg_gain have not been run on the
+extraction yet. The NCC gain figures of the final layout are those of
+``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 2.22, 2.08 and 2.34, against
+2.41, 2.28 and 2.54 on the schematic).
