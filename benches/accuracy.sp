@@ -21,7 +21,7 @@ VLS vout vl 0
 BLOAD vl 0 i = {iload} * min(1, max(v(vl), 0) / 0.1)
 
 * The latches and both bias loops have a second, dead solution, so these guesses start the
-* solver on the live one. The figure is printed only when the bias current is really there.
+* solver on the live one.
 .nodeset v(xdut.en_bias)={vdd} v(xdut.en_ss)={vdd} v(xdut.en_ncg)={vdd} v(vout)=1.2
 
 * ngspice's direct operating point of the closed loop does not converge, and its transient
@@ -32,13 +32,18 @@ optran 1 1 1 100n 200u 20u
 op
 let ibias_ua = -i(vin) * 1e6 - i(vls) * 1e6
 let n1_v = v(xdut.xcore.n1)
-let vsd_n1_mv = (v(vin) - v(xdut.xcore.n1)) * 1000
 echo "ibias_ua = $&ibias_ua"
 echo "n1_v = $&n1_v"
-echo "vsd_n1_mv = $&vsd_n1_mv"
+
+* A dead bias (a few uA of ground current instead of about 20) leaves the output unregulated,
+* wherever it happens to sit. Such a sample prints an error of 100 % so that the row fails on it
+* instead of losing it.
 if ibias_ua > 5
   let vout_err_pct = (v(vout) - 1.2) / 1.2 * 100
-  echo "vout_err_pct = $&vout_err_pct"
+else
+  echo "bias dead: $&ibias_ua uA of ground current"
+  let vout_err_pct = 100
 end
+echo "vout_err_pct = $&vout_err_pct"
 .endc
 .end

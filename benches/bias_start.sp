@@ -22,6 +22,13 @@ XINN2 en enb 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * BIAS
 XDUT vdut 0 en enb vbp vbn ldo_bias
 
+* COLLAPSE WITH EN HIGH
+* A switch shorts vbn from 20 to 21 us, which leaves the core without current as a deep dip of VIN
+* can. It must restart with no new en edge.
+VKILL kill 0 pwl(0 0 20u 0 20.01u 1 21u 1 21.01u 0)
+SKILL vbn 0 kill 0 short_vbn
+.model short_vbn sw vt=0.5 vh=0.1 ron=100 roff=1e15
+
 * NCC WITH ITS OWN REPLICA BIAS
 * Its supply is apart, so that vncc reads the NCC alone. The gate it senses sits at 1 V.
 VNCC vncc_source 0 {vdd}
@@ -66,7 +73,7 @@ save v(en) v(vdut) i(vdut) i(vread) i(vreadn) i(vncc)
 * uic starts every node at 0 V with the supplies up. en is low for the first 2 us, so the bias's
 * own power-down devices pull vbp to VIN and vbn to VSS, and the en edge finds no current at all.
 * The inverters also start from 0 V and may glitch en at the start, so edges are sought later.
-tran 2n 18u 0 5n uic
+tran 2n 30u 0 5n uic
 
 * START TIME
 let vhalf = 0.5 * v(vdut)[0]
@@ -123,5 +130,18 @@ let ivin_on_ua = -ivin_on * 1e6
 let ivin_off_na = -ivin_off * 1e9
 echo "ivin_on_ua = $&ivin_on_ua"
 echo "ivin_off_na = $&ivin_off_na"
+
+* RESTART AFTER THE COLLAPSE
+meas tran i_revived avg i(vread) from=29.5u to=29.9u
+if i_revived > 0.1u
+  let outside = abs(i(vread) / i_revived - 1) gt 0.1
+  let t_last = vecmax(time * outside * (time lt 29.5u))
+  let t_revive_us = (t_last - 21u) * 1e6
+  echo "t_revive_us = $&t_revive_us"
+else
+  echo "no unit current after the collapse, so t_revive_us is not printed"
+end
+let i_revived_ua = i_revived * 1e6
+echo "i_revived_ua = $&i_revived_ua"
 .endc
 .end

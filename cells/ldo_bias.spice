@@ -21,10 +21,13 @@ XR4 r3 vss vss rppd w=0.5u l=49u b=0
 
 * START-UP
 * A rising en couples kick high through CK, and MS pulls vbp down until MK, driven by the core,
-* discharges kick. Once kick is at VSS nothing conducts. While en is low, MR holds kick at en.
+* discharges kick. While en is high, MW also pulls kick up, so a core that dies later, in a dip of
+* VIN, restarts without a new en edge. Once the core runs, MK holds kick within 10 mV of VSS
+* against MW. While en is low, MR holds kick at en.
 XCK kick en cap_cmim w=8u l=8u   $ about 100 fF, ten times the rest of the kick node
 XMS vbp kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMK kick vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ ends the kick early, less overshoot to settle
+XMW kick enb vin vin sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ weak continuous start-up, 0.16 to 0.31 uA
 XMR kick enb en vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * POWER-DOWN
