@@ -174,8 +174,33 @@ ldo_core is drawn by ``layout/ldo_core.py`` (``make layout``). Figures here are 
 - **NCC input and output side by side.** Under the capacitors the tracks of xncc_ni and ncout
   were adjacent at 0.8 um pitch and coupled 16.6 fF. At 1.6 um pitch the coupling is 10.4 fF, most
   of it now in the NCC's PMOS row.
+- **Re-biased stage 1 not placed.** After stage 1 was re-biased, ``make layout`` stopped with
+  "xea/XMSBB has 1 fingers, the rows 0", because the rows named none of the new devices (the sink
+  and boost-sink bias branches, the boost cascodes and their gate switches). Every device is now
+  in a row. The boost sinks (8 fingers a side, 1.6 um by 8 um) stand in four rows of 2 + 2 with
+  their diode XMSDB in the middle of the third, and the sinks in one row around XMSD. The pair,
+  now three devices of four 10 um fingers, fits one row of 14 units (54 um, narrower than the
+  column), so it was not split.
+- **A port with no device.** ldo_ea no longer uses vbn, so no device of ldo_core reaches its vbn
+  port, and the script stopped with "ports with no wire: ['vbn']". A trial build with no vbn pin
+  failed in ``signoff extract`` ("the port vbn has no label on a drawn shape of the top cell"),
+  since the extraction must keep the schematic's port list. A port that no device uses now gets a
+  short Metal3 trunk with its pin. Netgen then matches, both sides with 14 equivalent pins and 41
+  nets. Taking vbn out of the port lists of ldo_ea and ldo_core (and of ldo_core's instance in
+  ldo_top) would remove the stub.
+- **Column heights.** With every stage-1 row in the right column (eight rows) the core came to
+  186 um by 189 um (35,200 um2), with the left column 40 um short of the right. The sinks and
+  boost sinks moved to the left and the stage-1 bias units to the right, which gives 186 um by
+  178 um (33,103 um2).
+- **Sinks beside the cascodes.** A build with the main sinks back in the right column and the
+  cascodes at the spine end of their row cut fl and fr from 72 and 71 fF to 64 and 68 fF, but lost
+  1.2 deg of phase margin in the loop bench at tt (55.3 against 56.5 deg at 0.5 mA, 1.62 V). In
+  that build the cascode bias vcn had 25 fF less to vcnb, which XMCN holds at VSS outside the
+  boost, and n1 coupled 8 fF to fr instead of 1.5 fF. The sinks stayed on the left.
 
-What the extraction costs, at tt:
+What the extraction costs at tt, from ``signoff sim signoff/ldo.toml loop --corner tt -j 2``
+with and without ``--schematic`` and from ``signoff run signoff/ldo_core.toml -j 2`` (schematic
+NCC gain from ``signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -187,25 +212,21 @@ What the extraction costs, at tt:
      - 2.41
      - 2.22
    * - phase margin, 0.5 mA, 1.62 V (loop)
-     - 59.1 deg
-     - 53.9 deg
+     - 59.8 deg
+     - 56.5 deg
    * - UGF, 0.5 mA, 1.62 V (loop)
-     - 2.02 MHz
-     - 1.89 MHz
-   * - phase margin with the NCC input held, 0.5 mA (loop)
-     - 51.9 deg
-     - 48.3 deg
-   * - undershoot of the 0.5 to 1 mA step, 1.62 V (load_step)
-     - 34.6 mV
-     - 37.0 mV
-   * - overshoot of the 5 to 0.5 mA release, 1.62 V (load_step)
-     - 224 mV
-     - 232 mV
-   * - UGF ratio with and without CN (ncg_gain, comparison core schematic in both)
-     - 1.164
-     - 1.077
+     - 1.93 MHz
+     - 1.76 MHz
+   * - phase margin with the NCC input held, 0.5 mA (loop, phase_margin_held)
+     - 41.1 deg
+     - 36.6 deg
+   * - phase margin with the NCC input held, 5 mA (loop, phase_margin_held)
+     - 63.1 deg
+     - 60.4 deg
 
-The ss_cold and ff_hot corners of loop, load_step and ncg_gain have not been run on the
-extraction yet. The NCC gain figures of the final layout are those of
-``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 2.22, 2.08 and 2.34, against
+The held margin loses 4.5 deg in the extraction. Of the stage-1 signal nodes, the folding nodes
+(fl and fr, 72 and 71 fF of wiring) and the mirror node d1 (62 fF) carry the most wiring. The ss_cold and ff_hot
+corners of the loop, and load_step and ncg_gain at every corner, have not been run on the
+extraction of the re-biased stage 1. The NCC gain figures of the layout are those of
+``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 2.22, 2.08 and 2.35, against
 2.41, 2.28 and 2.54 on the schematic).

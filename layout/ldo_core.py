@@ -62,21 +62,25 @@ class Row:
 # FLOOR PLAN
 # Two columns with the Metal3 spine between them. Each column's MIM capacitors sit right above its
 # rows, so the NCC amplifier row meets CC and CN, and the stage-1 output row meets Cm.
+BOOST_SINKS = {"L": "XMSLB", "R": "XMSRB"}
 LEFT_ROWS = [
-    Row("xea", "ea_boost_tail", "vin", "XMTB"),
-    Row("xea", "ea_bias", "vin", "XMT XMPU XMCB"),
+    Row("xea", "ea_boost_sinks_1", None, "D [L R R L] D", BOOST_SINKS, share=4),
+    Row("xea", "ea_boost_sinks_2", None, "D [R L L R] D", BOOST_SINKS, share=4),
+    Row("xea", "ea_boost_sinks_3", None, "D R L XMSDB L R D", BOOST_SINKS, share=4),
+    Row("xea", "ea_boost_sinks_4", None, "D [L R R L] D", BOOST_SINKS, share=4),
+    Row("xea", "ea_sinks", None, "D L R XMSD R L D", {"L": "XMSL", "R": "XMSR"}),
     Row("xncc", "ncc_replica", "xncc_ps", "XMP2"),
     Row("xncc", "ncc_pmos", "vin", "XMP1 XMV0 XMKB XMR1 XMR2 XMR3 XML1 XML2 XML3 XML4 XMD1 XMD3 XMH2 XMS2"),
     Row("xncc", "ncc_nmos", None, "XMS1 XMS3 XMS4 XMD2 XMV1 D [T N T T M T] D D [A B B A] D XMH1 XMKD XMK",
         {"T": "XMTL", "N": "XMN2", "M": "XMN1", "A": "XMA1", "B": "XMA2"}),
 ]
 RIGHT_ROWS = [
-    Row("xea", "ea_boost_sinks_1", None, "D [L R R L] D", {"L": "XMSLB", "R": "XMSRB"}, share=2),
-    Row("xea", "ea_boost_sinks_2", None, "D [R L L R] D", {"L": "XMSLB", "R": "XMSRB"}, share=2),
-    Row("xea", "ea_sinks", None, "D [L R R L] D", {"L": "XMSL", "R": "XMSR"}),
-    Row("xea", "ea_nmos", None, "D [S N S] D XMCD XMCL XMCR XMSLS XMSRS", {"S": "XMNS", "N": "XMND"}),
+    Row("xea", "ea_boost_tail", "vin", "XMTB XMT"),
+    Row("xea", "ea_bias", "vin", "XMPU XMCB XMSB XMSBB"),
+    Row("xea", "ea_nmos", None, "D [S N S] D XMSLS XMSRS XMCLB XMCL XMCD XMCN XMCR XMCRB",
+        {"S": "XMNS", "N": "XMND"}),
     Row("xea", "ea_pair", "xea_ts", "D [A B C C B A] D", {"A": "XM1", "B": "XM2", "C": "XM3"}),
-    Row("xea", "ea_pmos", "vin", "XMG XMR XMTS D [A B] D XMOFF", {"A": "XMMD", "B": "XMMO"}),
+    Row("xea", "ea_pmos", "vin", "XMG XMR XMTS D [A B] D XMOFF XMCP", {"A": "XMMD", "B": "XMMO"}),
 ]
 
 # MIM capacitors above each column, left to right. The schematic's first terminal is the top plate;
@@ -518,7 +522,9 @@ def build():
     for key in caps:
         for net in devices[key].nets:
             count[net] = count.get(net, 0) + 1
-    missing = [net for net in ports if net not in count]
+    used = {net for device in devices.values() for net in device.nets}
+    idle = [net for net in ports if net not in used]
+    missing = [net for net in ports if net in used and net not in count]
     if missing:
         raise SystemExit(f"ports with no wire: {missing}")
     trunk_nets = ports + sorted(net for net, seen in count.items() if seen > 1 and net not in ports)
@@ -555,6 +561,11 @@ def build():
         draw_tracks(top, channel, trunk_x, right_x - 0.8)
     for mim in mims:
         wire_mim(top, mim, mim_channel, trunk_x)
+
+    # A port that no device of the schematic uses still gets its pin, on a short trunk of its own,
+    # so that the extraction keeps the schematic's port list.
+    for net in idle:
+        reach[net] = [0.0]
     for net, x in trunk_x.items():
         box(top, METAL3, x - WIRE / 2, min(reach[net]) - 1.5, x + WIRE / 2, max(reach[net]) + 0.3)
 

@@ -87,20 +87,21 @@ above stand in signoff/pending.
 ldo_core (ldo_ea, ldo_ncc, Cm and CN) is drawn by `layout/ldo_core.py` from the kit's PCells,
 which KLayout generates into build/layout/pcells. The script reads every size from the three
 cell files, so a resized schematic is drawn again by `make layout`. The rows stand in two
-columns with the Metal3 spine between them: stage-1 sinks, cascodes, pair and mirror on the
-right under Cm, the NCC and the stage-1 bias on the left under CC and CN. The input pair (with
-the soft-start input) and the NCC pair are common-centroid with dummies, the mirrors and sinks
-interdigitated with dummies. Every row has its own tie strip, and a ptap1 ring surrounds the core.
-Its own analog configuration, signoff/ldo_core.toml, holds DRC, LVS, one row on the core alone
-and the layout fault.
+columns with the Metal3 spine between them: the stage-1 bias units, stage 2, cascodes, pair and
+mirror on the right under Cm, the NCC, the sinks and the four rows of boost sinks on the left
+under CC and CN. The input pair (with the soft-start input), the NCC pair, the sinks and
+the boost sinks are common-centroid with dummies, the mirrors interdigitated with dummies, and
+each sink diode sits in the middle of the sinks it feeds. Every row has its own tie strip, and
+a ptap1 ring surrounds the core. Its own analog configuration, signoff/ldo_core.toml, holds DRC,
+LVS, one row on the core alone and the layout fault.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 29,680 um2 | `signoff run signoff/ldo_core.toml -j 2` |
-| extracted wiring capacitance | 1,243 fF | same run |
-| NCC gain at 1 MHz, extracted (schematic) | tt 2.22 (2.41), ss_cold 2.08 (2.28), ff_hot 2.34 (2.54) | same run; schematic from `signoff sim ... --schematic` |
-| LU.b, largest N+ distance to a tie | 10.30 um of 20 um | `make layout-rules` |
-| smallest wide-line spacing margin | Metal4 0.86 um, Metal1 2.84 um | `make layout-rules` |
+| area | 33,103 um2 | `signoff run signoff/ldo_core.toml -j 2` |
+| extracted wiring capacitance | 1,458 fF | same run |
+| NCC gain at 1 MHz, extracted (schematic) | tt 2.22 (2.41), ss_cold 2.08 (2.28), ff_hot 2.35 (2.54) | same run; schematic from `signoff sim ... --schematic` |
+| LU.b, largest N+ distance to a tie | 11.10 um of 20 um | `make layout-rules` |
+| smallest wide-line spacing margin | Metal4 0.86 um, Metal1 3.46 um | `make layout-rules` |
 
 ## Use
 
