@@ -42,8 +42,26 @@ meas tran vpeak max v(vout) from=70u to=85u
 meas tran vend avg v(vout) from=95u to=100u
 let release_overshoot_mv = (vpeak - vend) * 1000
 echo "release_overshoot_mv = $&release_overshoot_mv"
-meas tran ring pp v(vout) from=75u to=90u
-let release_ring_mv = ring * 1000
+
+* RINGING OF THE RELEASE
+* Taken from the release edge, past the first peak, as the swing below the final level.
+meas tran tpeak max_at v(vout) from=70u to=85u
+meas tran vdip min v(vout) from=$&tpeak to=95u
+let release_ring_mv = (vend - vdip) * 1000
 echo "release_ring_mv = $&release_ring_mv"
+
+* FULL STEP AND RELEASE EXTREMES
+meas tran step_low min v(vout) from=50u to=70u
+meas tran step_high max v(vout) from=50u to=70u
+meas tran release_low min v(vout) from=70u to=100u
+meas tran release_high max v(vout) from=70u to=100u
+let step_vout_min_mv = step_low * 1000
+let step_vout_max_mv = step_high * 1000
+let release_vout_min_mv = release_low * 1000
+let release_vout_max_mv = release_high * 1000
+echo "step_vout_min_mv = $&step_vout_min_mv"
+echo "step_vout_max_mv = $&step_vout_max_mv"
+echo "release_vout_min_mv = $&release_vout_min_mv"
+echo "release_vout_max_mv = $&release_vout_max_mv"
 .endc
 .end

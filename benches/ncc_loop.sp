@@ -15,13 +15,15 @@ RSB son sb 1k
 RSS son ss 1k
 RSN son sn 1k
 
-XDUT vin 0 vref vout vout gate nccin sb 0 ss 0 sn 0 ldo_probed
+XDUT vin 0 vref drain vout gate nccin sb 0 ss 0 sn 0 ldo_probed
 CL vout 0 1n
 VLS vout vl 0
 BLOAD vl 0 i = {iload} * min(1, max(v(vl), 0) / 0.1)
 
-* PROBE AT THE NCC INPUT
-VNCC nccin gate dc 0 ac 1
+* PROBES AT VOUT AND AT THE NCC INPUT
+VTIAN vout drain dc 0 ac 1
+ITIAN 0 vout dc 0 ac 0
+VNCC nccin gate dc 0 ac 0
 
 .nodeset v(xdut.en_bias)={vdd} v(xdut.en_ss)={vdd} v(xdut.en_ncg)={vdd} v(vout)=1.2
 
@@ -44,10 +46,25 @@ if (abs(vout_mv - 1200) > 36) | (ncc_in_dev_mv > 10)
   quit 1
 end
 
-* The analysis solves its own operating point, which can land elsewhere than the one checked
-* above, with the NCC bias dead. reset makes it start from scratch like the first.
+* Every analysis solves its own operating point, which can land elsewhere than the one checked
+* above, with the NCC bias dead. reset makes each start from scratch like the first.
+
+* MAIN LOOP BY TIAN'S METHOD
 reset
 ac dec 40 10 1g
+wrdata tian_v.txt v(vout) i(vtian)
+reset
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 40 10 1g
+wrdata tian_i.txt v(vout) i(vtian)
+
+* NCC LOOP BROKEN AT ITS INPUT
+reset
+alter vtian acmag=0
+alter vncc acmag=1
+ac dec 40 10 1g
 wrdata ncc_loop.txt v(nccin) v(gate)
+wrdata ncc_gain.txt v(nccin) v(xdut.xcore.ncout)
 .endc
 .end

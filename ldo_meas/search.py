@@ -52,8 +52,9 @@ def match_margin(pm, low, high, target, tolerance=0.2, evaluations=14):
 
     The midpoint is geometric because capacitor ranges span decades. Every call of pm
     counts against evaluations, the bracket included. A bracket whose ends do not
-    straddle the target, a NaN from pm, or no match within the count raises
-    MeasurementError.
+    straddle the target, an end that already matches, a NaN from pm, or no match
+    within the count raises MeasurementError. An end that matches is refused because
+    the true match may lie beyond it, and a ratio taken there would be false.
     """
     if not 0 < low < high:
         raise MeasurementError(f"bracket must satisfy 0 < low < high, got {low:g}, {high:g}")
@@ -72,11 +73,12 @@ def match_margin(pm, low, high, target, tolerance=0.2, evaluations=14):
         return SearchResult(cm=cm, pm=history[-1][1], evaluations=len(history), history=history)
 
     low_error = error_at(low)
-    if abs(low_error) <= tolerance:
-        return found(low)
     high_error = error_at(high)
-    if abs(high_error) <= tolerance:
-        return found(high)
+    for end, error in ((low, low_error), (high, high_error)):
+        if abs(error) <= tolerance:
+            raise MeasurementError(
+                f"the match lies at the end of its bracket: pm({end:g}) = {target + error:.2f} deg "
+                f"is within {tolerance} deg of {target:g} deg; widen the bracket {low:g} to {high:g}")
     if (low_error > 0) == (high_error > 0):
         raise MeasurementError(
             f"bracket does not hold: pm({low:g}) = {history[0][1]:.2f} and "

@@ -40,6 +40,16 @@ Figures:
     dc_gain_db  20 log10 |T| at the lowest swept frequency
     ugf_mhz     the highest frequency where |T| crosses 1 (dB interpolated in log f)
     pm_deg      180 plus the phase of T at each crossing, worst crossing
+    q           quality factor of the dominant closed-loop pair, from H = T / (1 + T)
+
+Q is read the way it is defined for a second-order low-pass, Q = |H(f90)| / |H(0)|,
+where f90 is the lowest frequency at which the phase of H has fallen by 90 deg from
+its value at the lowest swept frequency (phase and dB interpolated in log f). For
+w0^2 / (s^2 + s w0 / Q + w0^2) this is exact at any Q. In the regulator the pair
+is the one that the loop's crossing makes, and poles and zeros near it shift the
+reading, so q is the damping by this definition rather than a fitted pole pair. A
+closed loop whose phase never falls by 90 deg in the band has no such pair, and q
+then fails.
 
 The phase is unwrapped from its value at the lowest frequency, which must lie
 within 90 deg of zero. Note that 1 - u cancels as T grows while wrdata prints
@@ -105,6 +115,20 @@ def analyse(freq, loop):
     )
 
 
+def closed_loop_q(freq, loop):
+    closed = loop / (1 + loop)
+    phase_deg = np.degrees(np.unwrap(np.angle(closed)))
+    fallen = phase_deg - phase_deg[0] + 90
+    crossings = zero_crossings(freq, -fallen)
+    if not crossings:
+        raise MeasurementError(
+            f"the phase of T / (1 + T) falls by {-min(fallen - 90):.1f} deg at most between "
+            f"{freq[0]:.4g} and {freq[-1]:.4g} Hz, never by 90 deg")
+    index, weight, _ = crossings[0]
+    magnitude_db = 20 * np.log10(np.abs(closed))
+    return 10 ** ((at_crossing(magnitude_db, index, weight) - magnitude_db[0]) / 20)
+
+
 def measure(folder):
     folder = Path(folder)
     voltage_freq, voltage_run = read_wrdata(folder / VOLTAGE_RUN, 2)
@@ -118,6 +142,7 @@ def figures(result):
         ("pm_deg", result.pm_deg),
         ("ugf_mhz", result.ugf / 1e6),
         ("dc_gain_db", result.dc_gain_db),
+        ("q", closed_loop_q(result.freq, result.loop)),
     ]
 
 

@@ -10,7 +10,28 @@ from ldo_meas.search import match_margin, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_DECK = ROOT / "benches/loop.sp"
-CM_SIDE_UM = (24.0, 72.0)  # search bracket of the comparison Cm, 0.86 to 7.8 pF
+NCG_CORE = ROOT / "cells/ldo_core.spice"
+REFERENCE_CORE = ROOT / "benches/ldo_core_nocn.spice"
+CM_SIDE_UM = (24.0, 120.0)  # search bracket of the comparison Cm, 0.87 to 21.6 pF
+
+# KIT'S TYPICAL MIM
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_EDGE_F_PER_UM = 40e-18
+
+
+def mim_farad(side_um):
+    return MIM_AREA_F_PER_UM2 * side_um**2 + MIM_EDGE_F_PER_UM * 4 * side_um
+
+
+def square_side(core_text):
+    """Side in um of the square MIM XCM of a core netlist."""
+    found = re.findall(r"^XCM\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", core_text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasurementError(f"expected one square MIM XCM with w and l in um, found {len(found)}")
+    width, length = (float(value) for value in found[0])
+    if width != length:
+        raise MeasurementError(f"XCM is {width} by {length} um, not square")
+    return width
 
 
 def loop_body():
@@ -34,21 +55,27 @@ def loop_gain(folder, core, cm_side=None):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    with_ncg = loop_gain(work / "ncg", ROOT / "cells/ldo_core.spice")
+    design_side = square_side(NCG_CORE.read_text())
+    with_ncg = loop_gain(work / "ncg", NCG_CORE)
 
     results = {}
 
     def margin(side):
-        results[side] = loop_gain(work / f"ref_{side:.3f}", ROOT / "benches/ldo_core_nocn.spice", side)
+        results[side] = loop_gain(work / f"ref_{side:.3f}", REFERENCE_CORE, side)
         return results[side].pm_deg
 
     side = match_margin(margin, *CM_SIDE_UM, with_ncg.pm_deg).cm
     reference = results[side]
+    equal_cm = loop_gain(work / "ref_equal_cm", REFERENCE_CORE, design_side)
     print(f"pm_deg = {with_ncg.pm_deg:.4g}")
     print(f"ugf_ncg_mhz = {with_ncg.ugf / 1e6:.5g}")
     print(f"ugf_ref_mhz = {reference.ugf / 1e6:.5g}")
+    print(f"cm_ncg_pf = {mim_farad(design_side) * 1e12:.4g}")
+    print(f"cm_ref_pf = {mim_farad(side) * 1e12:.4g}")
     print(f"cm_ref_side_um = {side:.4g}")
     print(f"ugf_ratio = {with_ncg.ugf / reference.ugf:.5g}")
+    print(f"pm_ref_equal_cm_deg = {equal_cm.pm_deg:.4g}")
+    print(f"ugf_ratio_equal_cm = {with_ncg.ugf / equal_cm.ugf:.5g}")
 
 
 if __name__ == "__main__":

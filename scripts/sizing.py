@@ -39,8 +39,8 @@ class Design:
     pullup_units: int = 8
     mirror_ratio: float = 2.0  # stage-2 NMOS sink over its diode
     stage2_width_um: float = 12.0
-    cm: float = 3.46e-12
-    cn: float = 0.29e-12
+    cm: float = 7.79e-12
+    cn: float = 0.097e-12
     cc: float = 1.0e-12
     ncc_gain: float = 2.0
     ncc_pair_ua: float = 1.2  # each side, at tt
@@ -125,7 +125,19 @@ def margin(design, corner, load_ma, ncc="on"):
     return result.ugf, result.pm_deg
 
 
-def reference_cm(design, corner, target_pm, low=0.5e-12, high=12e-12, evaluations=30):
+def ratio_bound(pm_deg):
+    """Most that full cancellation of the gate capacitance can raise the UGF at equal margin.
+
+    With Cm from VOUT to n1 the crossing sits near the lower root of the inner pair,
+    which does not move with the gate capacitance, and the nodal study of the loop on
+    the gm/ID tables bounds the ratio by about 1 / sin^2(PM).
+    """
+    if not 0 < pm_deg <= 90:
+        raise ValueError(f"phase margin {pm_deg} deg lies outside 0 to 90 deg")
+    return 1 / np.sin(np.radians(pm_deg)) ** 2
+
+
+def reference_cm(design, corner, target_pm, low=0.5e-12, high=40e-12, evaluations=30):
     """Cm of the comparison design (CN left out) for equal phase margin, by bisection in log Cm."""
     def pm(cm):
         return margin(replace(design, cm=cm), corner, 0.5, "none")[1]
@@ -145,6 +157,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cm", type=float, help="Miller capacitor, pF")
     parser.add_argument("--cn", type=float, help="NCG capacitor, pF")
+    parser.add_argument("--pm", type=float, action="append", default=[],
+                        help="also print the ratio bound at this phase margin, deg (repeatable)")
     args = parser.parse_args(argv)
     design = Design()
     if args.cm:
@@ -170,6 +184,10 @@ def main(argv=None):
     cm_reference = reference_cm(design, "tt", pm)
     ugf_reference, _ = margin(replace(design, cm=cm_reference), "tt", 0.5, "none")
     print(f"UGF ratio at tt, 0.5 mA: {ugf / ugf_reference:.3f} (comparison Cm {cm_reference * 1e12:.2f} pF)")
+    print(f"UGF ratio bound with full cancellation, 1/sin^2(PM): {ratio_bound(pm):.3f} at the model's "
+          f"{pm:.1f} deg (tt, 0.5 mA)")
+    for extra in args.pm:
+        print(f"UGF ratio bound with full cancellation, 1/sin^2(PM): {ratio_bound(extra):.3f} at {extra:.1f} deg")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,10 @@ import pytest
 
 from ldo_meas import MeasurementError, write_wrdata
 from ldo_meas.margins import LOOP_RUN, measure
+from ldo_meas.ncc_gain import GAIN_RUN
+from ldo_meas.ncc_gain import measure as measure_ncc
+from ldo_meas.tian import VOLTAGE_RUN
+from test_tian import write_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(0, 10, 10 * 40 + 1)
@@ -146,6 +150,78 @@ def test_broken_input_fails(tmp_path, damage):
     with pytest.raises(MeasurementError):
         measure(tmp_path)
     done = cli(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.startswith("error:")
+
+
+# NCC GAIN AT THE MAIN LOOP'S CROSSING
+
+def write_ncc_gain(folder, freq, gain, loop_ugf=1e6):
+    write_runs(folder, freq, (loop_ugf / (1j * freq + 1e-3 * loop_ugf)) / (1 + 1j * freq / (100 * loop_ugf)))
+    ncc_in = np.full(len(freq), 0.8 + 0.1j)
+    write_wrdata(folder / GAIN_RUN, freq, [ncc_in, gain * ncc_in])
+
+
+def ncc_cli(folder):
+    return subprocess.run([sys.executable, "-m", "ldo_meas.ncc_gain", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("ugf", [1e6, 3e6])
+def test_ncc_gain_and_lag_at_the_crossing(tmp_path, ugf):
+    # K = 2 with one pole at 3 MHz: 1.79 and -18.4 deg at 1 MHz, 1.41 and -45 deg at 3 MHz
+    write_ncc_gain(tmp_path, FREQ, one_pole(2.0, pole=3e6), loop_ugf=ugf)
+    result = measure_ncc(tmp_path)
+    assert result.ugf == pytest.approx(ugf, rel=0.01)
+    expected = 2.0 / (1 + 1j * result.ugf / 3e6)
+    assert result.gain == pytest.approx(abs(expected), rel=0.002)
+    assert result.phase_deg == pytest.approx(math.degrees(np.angle(expected)), abs=0.1)
+    assert result.phase_deg < 0
+
+
+def test_ncc_lead_is_positive(tmp_path):
+    write_ncc_gain(tmp_path, FREQ, 2.0 * (1 + 1j * FREQ / 1e6))
+    result = measure_ncc(tmp_path)
+    assert result.phase_deg == pytest.approx(45, abs=0.3)
+
+
+def test_ncc_cli_prints_three_figures(tmp_path):
+    write_ncc_gain(tmp_path, FREQ, one_pole(2.0, pole=3e6))
+    done = ncc_cli(tmp_path)
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert names == ["loop_ugf_mhz", "ncc_gain_ugf", "ncc_phase_ugf_deg"]
+
+
+def break_ncc_missing(folder):
+    (folder / GAIN_RUN).unlink()
+
+
+def break_ncc_tian_missing(folder):
+    (folder / VOLTAGE_RUN).unlink()
+
+
+def break_ncc_garbled(folder):
+    edit_line(folder / GAIN_RUN, 12, lambda line: line.replace("e", "q", 1))
+
+
+def break_ncc_sweep(folder):
+    write_wrdata(folder / GAIN_RUN, FREQ * 1.01, [np.ones_like(FREQ, dtype=complex)] * 2)
+
+
+def break_ncc_zero_input(folder):
+    write_wrdata(folder / GAIN_RUN, FREQ, [np.zeros_like(FREQ, dtype=complex), np.ones_like(FREQ, dtype=complex)])
+
+
+@pytest.mark.parametrize("damage", [break_ncc_missing, break_ncc_tian_missing, break_ncc_garbled,
+                                    break_ncc_sweep, break_ncc_zero_input], ids=lambda damage: damage.__name__)
+def test_ncc_broken_input_fails(tmp_path, damage):
+    write_ncc_gain(tmp_path, FREQ, one_pole(2.0, pole=3e6))
+    damage(tmp_path)
+    with pytest.raises(MeasurementError):
+        measure_ncc(tmp_path)
+    done = ncc_cli(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.startswith("error:")

@@ -52,3 +52,20 @@ def test_dc_loop_gain_is_the_product_of_the_stages(ncc):
     loop = sizing.loop_gain(design, VALUES, np.array([1e-3]), ncc)[0]
     assert loop.real > 0
     assert abs(loop) == pytest.approx(dc_loop_gain(design, VALUES), rel=0.01)
+
+
+# BOUND OF THE UGF RATIO
+@pytest.mark.parametrize("pm_deg, bound", [(45, 2.0), (55, 1.490), (63.435, 1.25), (90, 1.0)])
+def test_ratio_bound_at_known_margins(pm_deg, bound):
+    assert sizing.ratio_bound(pm_deg) == pytest.approx(bound, rel=1e-3)
+
+
+def test_ratio_bound_falls_as_the_margin_grows():
+    bounds = [sizing.ratio_bound(pm) for pm in (40, 50, 60, 70, 80)]
+    assert bounds == sorted(bounds, reverse=True)
+
+
+@pytest.mark.parametrize("pm_deg", [0, -10, 95, float("nan")])
+def test_ratio_bound_outside_its_range_fails(pm_deg):
+    with pytest.raises(ValueError):
+        sizing.ratio_bound(pm_deg)

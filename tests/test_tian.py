@@ -9,7 +9,7 @@ import pytest
 
 from ldo_meas import MeasurementError, write_wrdata
 from ldo_meas.search import run_ngspice
-from ldo_meas.tian import CURRENT_RUN, VOLTAGE_RUN, measure, return_ratio
+from ldo_meas.tian import CURRENT_RUN, VOLTAGE_RUN, closed_loop_q, measure, return_ratio
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "benches" / "tian_example.sp"
@@ -70,6 +70,13 @@ def write_runs(folder, freq, loop):
     voltage_run, current_run = probe_runs(drive, loop * (drive + load), 0 * load, load)
     write_wrdata(folder / VOLTAGE_RUN, freq, voltage_run)
     write_wrdata(folder / CURRENT_RUN, freq, current_run)
+
+
+def second_order_loop(freq, quality, natural=1e6, dc_loop=1000.0):
+    """Loop gain whose closed loop T / (1 + T) is a second-order low-pass of the given Q."""
+    ratio = 1j * freq / natural
+    closed = dc_loop / (1 + dc_loop) / (ratio**2 + ratio / quality + 1)
+    return closed / (1 - closed)
 
 
 def piecewise(freq, knots):
@@ -168,18 +175,68 @@ def test_worst_of_several_crossings(tmp_path, margins, worst):
     assert result.ugf == pytest.approx(1e7, rel=1e-4)
 
 
+# CLOSED-LOOP Q
+
+@pytest.mark.parametrize("quality", [0.5, 1 / math.sqrt(2), 2.0])
+def test_q_of_second_order_closed_loop(tmp_path, quality):
+    freq = np.logspace(0, 9, 9 * 40 + 1)
+    write_runs(tmp_path, freq, second_order_loop(freq, quality))
+    result = measure(tmp_path)
+    assert closed_loop_q(result.freq, result.loop) == pytest.approx(quality, rel=0.005)
+
+
+def test_q_does_not_depend_on_the_natural_frequency_or_dc_gain():
+    freq = np.logspace(0, 9, 9 * 40 + 1)
+    for natural, dc_loop in ((3e5, 100.0), (2e6, 1e5)):
+        loop = second_order_loop(freq, 1 / math.sqrt(2), natural, dc_loop)
+        assert closed_loop_q(freq, loop) == pytest.approx(1 / math.sqrt(2), rel=0.005)
+
+
+def test_q_of_flat_pair_matches_two_pole_loop_at_65_deg(tmp_path):
+    # T = K / (s (1 + s / p)) closes to Q = sqrt(K / p); K = p / 2 is flat and leaves 65.5 deg.
+    freq = np.logspace(0, 9, 9 * 40 + 1)
+    pole = 2 * np.pi * 2e6
+    s = 2j * np.pi * freq
+    loop = (pole / 2) / ((s + 1e-3 * pole) * (1 + s / pole))
+    write_runs(tmp_path, freq, loop)
+    result = measure(tmp_path)
+    assert closed_loop_q(result.freq, result.loop) == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert result.pm_deg == pytest.approx(65.5, abs=0.3)
+
+
+def test_first_order_closed_loop_has_no_q():
+    freq = np.logspace(0, 9, 9 * 40 + 1)
+    with pytest.raises(MeasurementError, match="never by 90 deg"):
+        closed_loop_q(freq, 1000 / (1 + 1j * freq / 1e3))
+
+
+def test_band_that_ends_before_the_pair_has_no_q():
+    freq = np.logspace(0, 5, 5 * 40 + 1)
+    with pytest.raises(MeasurementError):
+        closed_loop_q(freq, second_order_loop(freq, 2.0))
+
+
 # COMMAND LINE
 
-def test_cli_prints_three_figures(tmp_path):
+def test_cli_prints_four_figures(tmp_path):
     freq = np.logspace(0, 9, 9 * 40 + 1)
-    write_runs(tmp_path, freq, 1000 / (1 + 1j * freq / 1e3))
+    write_runs(tmp_path, freq, second_order_loop(freq, 2.0))
     done = cli(tmp_path)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["pm_deg", "ugf_mhz", "dc_gain_db"]
+    assert names == ["pm_deg", "ugf_mhz", "dc_gain_db", "q"]
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
-    assert figures["ugf_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["q"] == pytest.approx(2.0, rel=0.005)
     assert figures["dc_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_cli_fails_on_a_loop_without_pair(tmp_path):
+    freq = np.logspace(0, 9, 9 * 40 + 1)
+    write_runs(tmp_path, freq, 1000 / (1 + 1j * freq / 1e3))
+    done = cli(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.startswith("error:")
 
 
 # BROKEN INPUTS
