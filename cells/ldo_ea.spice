@@ -1,35 +1,46 @@
 .subckt ldo_ea vin vss vbp vbn en boost boostb vref vfb vramp n1 gate
 * TAIL
-XMT ts vbp vin vin sg13_hv_pmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=36.72u pd=36.72u   $ eight bias units, 4 uA, sets the slew of VOUT through Cm
+XMT ts vbp vin vin sg13_hv_pmos w=6u l=4u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u   $ three units, 1.5 uA, keeps gm1 at the first cut's 15 uS
 
 * WAKE BOOST
-* While the NCC input is held (boost high), stage 1 runs at three times its current, so that n1 and
-* VOUT slew through Cm fast enough to follow the soft-start ramp.
-XMTB tb vbp vin vin sg13_hv_pmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=72.72u pd=72.72u   $ sixteen more units, 8 uA
-XMTS ts boostb tb vin sg13_hv_pmos w=8u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSLB flb vbn vss vss sg13_hv_nmos w=12u l=4u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u   $ twelve more units a side
-XMSLS fl boost flb vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSRB frb vbn vss vss sg13_hv_nmos w=12u l=4u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
-XMSRS fr boost frb vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* While the NCC input is held (boost high), stage 1 runs at over three times its current, so that n1
+* and VOUT slew through Cm fast enough to follow the soft-start ramp. The slew of n1 is limited to
+* twice the cascode current, so the boost adds cascodes at the same density as XMCL and XMCR, which
+* keeps fl and fr where they are. The boost sinks have their own bias diode, because their switched
+* drains would otherwise kick vs and the main sinks at the end of the boost.
+XMTB tb vbp vin vin sg13_hv_pmos w=14u l=4u ng=7 as=4.76p ad=4.76p ps=32.76u pd=32.76u   $ seven more units, 3.5 uA
+XMTS ts boostb tb vin sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSBB vsb vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSDB vsb vsb vss vss sg13_hv_nmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u   $ as XMSD
+XMSLB flb vsb vss vss sg13_hv_nmos w=12.8u l=8u ng=8 as=4.352p ad=4.352p ps=31.04u pd=31.04u   $ 4 uA, the boost pair current plus 2 uA of cascode current
+XMSLS fl boost flb vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSRB frb vsb vss vss sg13_hv_nmos w=12.8u l=8u ng=8 as=4.352p ad=4.352p ps=31.04u pd=31.04u
+XMSRS fr boost frb vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCLB d1 vcnb fl vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u   $ twelve times XMCL
+XMCRB n1 vcnb fr vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XMCP vcnb boostb vcn vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ boost cascode gates at vcn, or at VSS
+XMCN vcnb boostb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT PAIR
-XM1 fl vfb ts ts sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u   $ 40 um2 for 4 mV 3-sigma offset
-XM2 fr vref ts ts sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XM3 fr vramp ts ts sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u   $ soft-start input beside VREF
+XM1 fl vfb ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u   $ weak inversion, gm/ID 20 at tt and 17 at 85 C, 80 um2 for matching
+XM2 fr vref ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+XM3 fr vramp ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u   $ soft-start input, the same as XM2
 
 * FOLDING SINKS
-XMSL fl vbn vss vss sg13_hv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u   $ six bias units, 3 uA
-XMSR fr vbn vss vss sg13_hv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
+XMSB vs vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one unit into the sink diode
+XMSD vs vs vss vss sg13_hv_nmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u   $ strong inversion, gm/ID 6 to 9, Vdsat 0.2 to 0.27 V
+XMSL fl vs vss vss sg13_hv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u   $ 0.94 uA, 1.25 times the pair's current, gm below half the pair's
+XMSR fr vs vss vss sg13_hv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 * CASCODES
-XMCL d1 vcn fl vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMCR n1 vcn fr vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMCB vcn vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one unit into the cascode diode
-XMCD vcn vcn vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak diode puts 0.25 V across the sinks
+XMCL d1 vcn fl vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.2 uA, weak inversion
+XMCR n1 vcn fr vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB vcn vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCD vcn vcn vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long diode sets the sinks 70 mV or more above Vdsat
 
 * MIRROR LOAD
-XMMD d1 d1 vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ same L and density as XMG
-XMMO n1 d1 vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMD d1 d1 vin vin sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ long, and wide enough to keep d1 up at boost current
+XMMO n1 d1 vin vin sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * STAGE 2
 XMG d2 n1 vin vin sg13_hv_pmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u   $ six mirror units, 3 uA at 0.5 mA load
