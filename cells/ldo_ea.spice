@@ -21,6 +21,29 @@ XMCRB n1 vcnb fr vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.36u pd
 XMCP vcnb boostb vcn vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ boost cascode gates at vcn, or at VSS
 XMCN vcnb boostb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* Large-error pull-down. A second pair compares vfb with VREF and the ramp while the boost is on.
+* Its vfb side pulls n1 down only beyond three fifths of its tail, that is while VOUT lags the ramp
+* by some tens of millivolts, so Cm no longer sets the slew, and it is below threshold in regulation.
+XMBT bt vbp vin vin sg13_hv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u   $ five units, 2.5 uA
+XMBS bs boostb bt vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB1 bx vfb bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMB2 vss vref bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMB3 vss vramp bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMBK bx vbn vss vss sg13_hv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u   $ three units, the threshold
+XMBD bx bx vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBM n1 bx vss vss sg13_hv_nmos w=12u l=1u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u   $ twelve times XMBD
+
+* n1 preset. n1 rests at VIN in power-down. While the boost is on, XMPC clamps it to one Vsg of XMPA
+* below VIN, a replica of XMG at a sixteenth of its light-load density, so that n1 waits for the ramp
+* about 0.2 V above its light-load level rather than 0.8 V or more. Once n1 regulates, XMPC carries
+* only a few nanoamps.
+XMPA pa pa vin vin sg13_hv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ XMG's L, 0.25 uA
+XMPB pb pb pa pa sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPK pb vbn pks vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ half a unit
+XMPS1 pks boost vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPC pcs pb n1 n1 sg13_hv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u   $ four times XMPB
+XMPS2 pcs boost vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * INPUT PAIR
 XM1 fl vfb ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u   $ weak inversion, gm/ID 20 at tt and 17 at 85 C, 80 um2 for matching
 XM2 fr vref ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
