@@ -37,7 +37,7 @@ let vout_mv = v(vout) * 1000
 echo "vout_mv = $&vout_mv"
 
 * An operating point that is not settled can leave VOUT off by more than the offset can.
-* The same holds for the NCC input behind its high-resistance path. The probe's file is then
+* The same holds for the NCC input behind its high-resistance path. The probes' files are then
 * not written, so the run gives no figure.
 let ncc_in_dev_mv = abs(v(xdut.xcore.xncc.ni) - v(xdut.xcore.xncc.vcm)) * 1000
 echo "ncc_in_dev_mv = $&ncc_in_dev_mv"

@@ -10,7 +10,7 @@ XMN2 n2 n2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * START-UP
 XMS1 p1 kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2 kick enb vin vin sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=2.68u pd=2.68u   $ weak pull-up, tens of nA
+XMS2 kick enb vin vin sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=2.68u pd=2.68u   $ weak pull-up, 0.13 to 0.31 uA
 XMS3 kick n2 vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ kick off once the loop carries current
 XMS4 kick enb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

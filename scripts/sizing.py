@@ -39,7 +39,7 @@ class Design:
     pullup_units: int = 8
     mirror_ratio: float = 2.0  # stage-2 NMOS sink over its diode
     stage2_width_um: float = 12.0
-    cm: float = 7.79e-12
+    cm: float = 4.71e-12
     cn: float = 0.097e-12
     cc: float = 1.0e-12
     ncc_gain: float = 2.0
