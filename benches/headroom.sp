@@ -8,8 +8,8 @@ LDO headroom of the amplifier's current sources and cascodes, operating point wi
 .subckt ldo_core_schematic vin vss vbp vbn vref vfb vramp vout gate nccin en enb ncg ncgb
 XEA vin vss vbp vbn en ncgb ncg vref vfb vramp n1 gate ldo_ea
 XNCC vin vss en enb ncg ncgb nccin ncout ldo_ncc
-XCM n1 vout cap_cmim w=48u l=48u
-XCN ncout gate cap_cmim w=14u l=14u
+XCM n1 vout cap_cmim w=56u l=56u
+XCN ncout gate cap_cmim w=8u l=8u
 .ends
 
 * SUPPLIES AND REFERENCE

@@ -1,6 +1,5 @@
 LDO recovery from a VIN dip to 1.0 V for 1 us at 5 mA, enables held by the latch inputs
 .include ../cells/ldo_top.spice
-.include ../cells/ldo_core.spice
 .param iload=5m
 
 * SUPPLIES AND REFERENCE
