@@ -1,10 +1,13 @@
 Design notes
 ============
 
-Each entry is a design failure met on the way to the first cut, with its cause and fix. Figures
-are from the schematic (hand-written SPICE with junction areas and cparasitic wire loads), run
-with ``signoff sim signoff/ldo.toml BENCH`` at the corner named, unless they are marked as the
-full ``signoff run``. Figures marked "model" come from ``scripts/sizing.py``.
+Each entry is a design failure met on the way, with its cause and fix. Figures are from the
+schematic (hand-written SPICE with junction areas, and cparasitic wire loads outside the drawn
+core), run with ``signoff sim signoff/ldo.toml BENCH --schematic`` at the corner named, unless
+they are marked as extracted or as the full ``signoff run``. Figures marked "model" come from
+``scripts/sizing.py``. The sections up to "Sequencer timing" are those of the first cut; the
+second pass (stage 1 re-biased, the pair set flat, the NCC and the bias mended) follows, and the
+drawn core comes last.
 
 Loop
 ----
@@ -142,6 +145,110 @@ Sequencer timing
   so the set and reset of a latch never glitch or overlap.
 - en_ss is at edge 10, en_ncg at edge 34 and PG at edge 39, inside the 40 cycles (seq_ls at tt
   gives 0.32, 1.20, 4.20 and 4.81 us from EN).
+
+Stage 1, second pass
+--------------------
+
+The review of the first cut found the folding sinks in triode and the pair in strong inversion
+at 85 C, so the sinks carried most of the offset variance. Stage 1 now has a 1.5 uA tail, a
+weak-inversion pair of w=40u l=2u (gm/ID 20 at tt, 24 at ss -20 C and 16.5 at 85 C, where about
+20 is the most the kit's devices reach), sinks of w=3u l=8u with their own bias diode, and a
+cascode bias raised to about 1.03 V. gm1 stays at the first cut's 15 uS (headroom bench, tt,
+1.8 V, 0.5 mA). The 3-sigma output error over 20 samples went from -2.49 % to 0.87 % at worst.
+
+- **The wake never started.** The first boost raised the tail and sinks but left the cascodes at
+  0.2 uA, and VOUT stayed at 0 V for the whole 12 us run at ss_cold and ff_hot. When one side of
+  the pair saturates, the rest of the tail crosses to the other side, so n1 is pulled down by
+  only twice the cascode current. The boost now adds cascodes in parallel (XMCLB, XMCRB) at the
+  same current density, so the folding nodes stay where they are.
+- **VOUT dipped 27 mV at the end of the boost** (ff_hot, pg_after_regulation -0.06 us). The
+  switched boost sinks shared the slow sink-bias node and kicked it (about 0.27 us), and a large
+  w=8u l=4u mirror kept pulling n1 up from its stored gate charge. The boost sinks got their own
+  bias diode and the mirror became w=4u l=3u.
+- **Cascode headroom.** With the first cascode bias diode and w=4u cascodes the right cascode had
+  -2 mV of margin at ss, 85 C, 5 mA, boost on, because the folding nodes move about 90 mV from
+  cold to hot. The cascodes are w=1u now, with the bias diode re-tuned.
+- **A smaller boost.** A 2.5 uA boost instead of 3.5 uA gave a 5.92 us wake at ss_cold and was
+  not kept.
+- **Stage-1 gain read too early.** Read at 10 Hz the gain includes the current through Cm. The
+  headroom bench reads it at 1 mHz: 1409 to 17255 over corners, boost on and off. The first cut
+  gives 2480 there (tt, boost off), so the 20 dB loss that the review quoted came from the same
+  error.
+- **Slower stage 1 with the boost off.** n1 can be pulled down by only about twice the cascode
+  current (0.35 to 0.5 uA) where the first cut had about 2 uA. Recovery after a VIN dip takes
+  8.75 us at ss_cold against 3.19 us with the first-cut stage 1 (vin_dip, read 20 us after VIN
+  returns, so the row still holds). The full 0.5 to 5 mA step and its release stay outside 1.08
+  to 1.32 V for 1.1 and 1.7 us at tt, against about 0.4 us in the first cut; no row holds this
+  yet, and the transient assist is listed.
+
+Loop, second pass
+-----------------
+
+- **Q barely moved with Cm.** With CN at 0.29 pF, Q at tt, 1.8 V, 0.5 mA went only from 0.886 to
+  0.822 as Cm rose from 3.5 to 7.8 pF. The NCC lags its input at the crossing (15 to 25 deg with
+  four load units), so CN puts a negative conductance on the gate as well as a negative
+  capacitance, and every CN raises Q (Cm 3.5 pF with CN 0.45 pF gave 1.04). CN went down to
+  0.1 pF.
+- **Wake with a larger Cm.** At Cm 7.8 pF the wake took 11.9 us at ss_cold with the first-cut
+  stage 1, and with the re-biased stage 1 VOUT was still at 0.46 V after 14 us, because n1 slews
+  from VIN through Cm and the pass device has little current left over at ss_cold, 1.62 V, 5 mA.
+  The boost got a large-error pull-down (a second pair whose vfb side pulls n1 down only beyond
+  three fifths of its 2.5 uA tail) and a preset that clamps n1 about 0.2 V above its light-load
+  level while the boost is on. The pull-down alone gave 8.2 us, with the preset 5.35 us, and with
+  the pull-down's tail at five units 3.83 us (wake, ss_cold).
+- **Retention row at Cm 7.8 pF.** With the pair flat (Q 0.704) retention_through_core_reset read
+  1173 mV at tt against 1176 mV, because VOUT recovers from the 0.5 to 5 mA step of the whole
+  bench at about 44 mV/us and the hold window opens 3 us after it. Cm went down to 4.7 pF: Q 0.727
+  (0.72 after the NCC change below), 1178.7 mV at ss_cold. The pair is 0.02 above flat so that
+  this row holds.
+- **ncg_gain's bracket.** With Cm at 7.8 pF the comparison design needed 17.7 pF, past the end of
+  the old bracket (7.8 pF), and the search had stopped there. The bracket is now 0.87 to 21.6 pF,
+  and a match at either end fails the bench.
+- **UGF ratio.** The ratio is 1.03 (attempt 4, recorded with the other three). Its bound with full
+  cancellation is 1/sin^2(PM), 1.25 at the 63 deg of the near-flat pair (``make sizing`` gives
+  1.27 at the model's 62.5 deg). Reaching 1.3 needs PM below 61.3 deg, a pair damped less than
+  flat. The measured ratio sits far below the bound because the NCC's lag leaves room for only
+  0.1 pF of CN, which cancels about a fifth of the gate capacitance.
+
+Negative-capacitance amplifier, second pass
+-------------------------------------------
+
+- **Currents against comments.** The comments gave a 4 uA tail, 15 nA in the input path, 2 MOhm
+  and about 0.9 V of input bias. An ngspice print on the ncc_loop deck gave a tail of 1.66 to
+  3.12 uA, 6.2 to 11.7 nA, 3.3 to 5.9 MOhm and 0.79 to 0.86 V over ss_cold, tt and ff_hot. The
+  comments now carry measured figures.
+- **Input path at ss_cold.** XMKB, the nanoamp source of the input path, had 32 mV across it at
+  ss_cold and 1.62 V and carried 4.4 nA. XMK and XMKD went from 4 um to 16 um and then to 32 um
+  wide, to hold kg low.
+- **A faster NCC.** Twice the triode unit width raised the NCC's currents 2.5 times and cut the
+  local-loop margin to 6.5 dB, and the input sat 19.6 mV off its bias at ss_cold, so the benches
+  refused the run. It was taken out again.
+- **NCC tail headroom.** The new headroom row found the NCC tail at 7 to 33 mV above saturation
+  (10.5 mV at tt), while every stage-1 and stage-2 device had at least 67 mV. A tail mirror four
+  times wider (same 4:1) alone gave 36 to 48 mV at 1.62 V. A higher input bias alone (XMV1 l=5u)
+  gave 32 mV. Both together gave 62 to 72 mV, but XMV1 at l=8u (126 mV) starved XMKB so far that
+  the input sat 343 mV off its bias 190 us after a release (ncc_settle, ss_cold), and at l=5u it
+  still read 16.6 mV until XMK and XMKD were widened to 32 um. XMKB still runs in triode at
+  ss_cold and 1.62 V (about 3 nA); the input returns within 10 mV of its bias 146 us after a
+  5 to 0.5 mA release.
+- **Gain with the wider tail.** The wider tail mirror raised the NCC gain at 1 MHz from 2.6 to
+  3.1 (core_ncc_gain, tt). A wider pair would have raised it to 3.5. The triode load went from
+  four replica units to three, which gives 1.97 to 2.12 at 1 MHz and 1.93 to 2.09 at the loop's
+  crossing (ncc_loop, nominal), with 16 dB of local-loop margin.
+
+Bias and VIN dips
+-----------------
+
+- **Continuous start-up.** A weak PMOS (w=0.5u l=40u, gate on enb) now pulls the kick node up
+  while en is high. At l=20u it drew 0.48 to 0.62 uA, so it was lengthened to l=40u (0.16 to
+  0.31 uA).
+- **The VIN dip does not reach the start-up.** A dip to 1.0 V for 1 us with 50 ns edges leaves the
+  bias running at every corner, also with the continuous start-up removed, and so do slow dips
+  to 0.6 V (vin_dip, on a copy). The bias_start bench therefore also shorts vbn from 20 to 21 us
+  with en held high: the bias revives in 0.54 us at tt, and without the continuous start-up it
+  stays dead (0.44 nA).
+- **Dead bias in the accuracy deck.** A dead bias used to print no figure. The deck now prints
+  vout_err_pct = 100 when the ground current is under 5 uA, so the row fails.
 
 Drawn core
 ----------
