@@ -198,9 +198,33 @@ ldo_core is drawn by ``layout/ldo_core.py`` (``make layout``). Figures here are 
   that build the cascode bias vcn had 25 fF less to vcnb, which XMCN holds at VSS outside the
   boost, and n1 coupled 8 fF to fr instead of 1.5 fF. The sinks stayed on the left.
 
+- **Wake boost and NCC tail not placed.** Once the wake boost gained its large-error pull-down
+  and the n1 preset, ``make layout`` stopped with "xea/XMBT has 5 fingers, the rows 0". The
+  boost pair (XMB1 to XMB3) now stands as the main pair does, XMB2 and XMB3 side by side between
+  the halves of XMB1, with XMBD in the middle of XMBM. The NCC tail mirror went to 4 + 4 + 16
+  fingers, and the old group [T N T T M T] still expanded without an error, but it put the
+  centroids of XMN2 and XMN1 three fingers apart. The group is now the palindrome
+  [T N T T M T T M T T N T], which is common-centroid for all three devices.
+- **Three wells for the n1 preset.** XMPA, XMPB and XMPC have their bodies on VIN, pa and n1,
+  and the boost pair on bs. One row for each well would have added three short rows to the right
+  column. A PMOS row can now be split by a bar in its pattern into wells of their own, each with
+  its own ntap1 and 2 um of PWell to the next (NW.b1 asks 1.8 um). The preset devices and the
+  boost pair share one row, and XMP2 shares the NCC bias row.
+- **One NCC row too wide.** With the 24 tail fingers (2 um by 2 um), the pair, XMKD and XMK
+  (now 8 fingers each) and the start-up devices in one row, the left column came to 133 um and
+  the core to 243 um by 218 um (53,000 um2). The tail mirror now takes two rows of 12 fingers,
+  each the same palindrome, and the NCC PMOS devices two rows (bias, and the loads with XMS2, which
+  is 40 um long). The columns are 68 and 77 um wide and 126 and 123 um tall, and the core is
+  180 um by 205 um (36,816 um2), of which Cm's 56 um square sets the top 70 um.
+- **n1 at the far end of its rows.** In the first full build XMPC stood at the outer end of its
+  row and XMBM's drains at the outer end of the pull-down row, so n1 ran the full width of both
+  rows twice, beside pb and pcs. The extraction put 160 fF on n1. With both moved to the spine
+  end, n1 carries 124 fF (the main stage-1 nodes fl, fr and d1 stay at 75, 75 and 63 fF).
+
 What the extraction costs at tt, from ``signoff sim signoff/ldo.toml loop --corner tt -j 2``
 with and without ``--schematic`` and from ``signoff run signoff/ldo_core.toml -j 2`` (schematic
-NCC gain from ``signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic``):
+NCC gain from ``signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic``), for the core
+with the wake boost's pull-down and preset, the wider NCC tail and Cm at 4.7 pF:
 
 .. list-table::
    :header-rows: 1
@@ -209,24 +233,29 @@ NCC gain from ``signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic
      - Schematic
      - Extracted
    * - NCC gain at 1 MHz (core_ncc_gain)
-     - 2.41
-     - 2.22
+     - 2.04
+     - 1.98
    * - phase margin, 0.5 mA, 1.62 V (loop)
-     - 59.8 deg
-     - 56.5 deg
+     - 62.7 deg
+     - 59.7 deg
    * - UGF, 0.5 mA, 1.62 V (loop)
-     - 1.93 MHz
-     - 1.76 MHz
+     - 1.71 MHz
+     - 1.60 MHz
+   * - Q, 0.5 mA, 1.62 V (loop)
+     - 0.72
+     - 0.79
    * - phase margin with the NCC input held, 0.5 mA (loop, phase_margin_held)
-     - 41.1 deg
-     - 36.6 deg
+     - 48.3 deg
+     - 45.0 deg
    * - phase margin with the NCC input held, 5 mA (loop, phase_margin_held)
-     - 63.1 deg
-     - 60.4 deg
+     - 66.7 deg
+     - 65.0 deg
 
-The held margin loses 4.5 deg in the extraction. Of the stage-1 signal nodes, the folding nodes
-(fl and fr, 72 and 71 fF of wiring) and the mirror node d1 (62 fF) carry the most wiring. The ss_cold and ff_hot
-corners of the loop, and load_step and ncg_gain at every corner, have not been run on the
-extraction of the re-biased stage 1. The NCC gain figures of the layout are those of
-``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 2.22, 2.08 and 2.35, against
-2.41, 2.28 and 2.54 on the schematic).
+The smallest margin of the loop at tt is 62.5 deg on the schematic (0.5 mA, 1.98 V) and
+59.7 deg extracted (0.5 mA, 1.62 V). Q at 0.5 mA moves from 0.72 to 0.79 in the extraction, away
+from the maximally flat 0.71, and with the NCC input held it passes 1 (0.93 to 1.04). The
+extraction lowers the NCC gain by 0.06 to 0.09, and n1, fl, fr and d1 carry 124, 75, 75 and 63 fF
+of wiring. The ss_cold and ff_hot corners of the loop, and load_step and ncg_gain at every
+corner, have not been run on this extraction. The NCC gain figures of the layout are those of
+``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 1.98, 1.89 and 2.05, against
+2.04, 1.97 and 2.12 on the schematic).

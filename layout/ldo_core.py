@@ -39,6 +39,7 @@ STUB = 0.16            # Metal1 drop from a stripe or a gate contact
 VIA = 0.19             # Via1 to Via4
 PAD = 0.29             # Metal1 landing under a Via1
 UNIT_GAP = 0.6         # Activ to Activ between units of a row
+WELL_GAP = 5.2         # Activ to Activ between wells of a row, 2 um of PWell between them (NW.b1)
 ROW_GAP = 1.6          # last track of a row to the next row's tie strip
 RING_GAP = 0.4         # Activ gap at the corners of the tie ring
 
@@ -47,8 +48,9 @@ RING_GAP = 0.4         # Activ gap at the corners of the tie ring
 # Rows are listed from the bottom up. In a pattern, a capital letter is one finger of the device that
 # the row's letters name, D is a dummy finger of its neighbour's size, a group in brackets repeats until
 # every finger of its letters is placed, and a device named in full is drawn whole, fingers side by side.
-# Well is the NWell net of a PMOS row, None for NMOS; dummies are tied to it or to vss. Rows with
-# share = N each hold 1/N of their letters' fingers.
+# Well is the NWell net of a PMOS row, None for NMOS; dummies are tied to it or to vss. A bar splits a
+# PMOS row into wells of their own, each with its own tie, and the well names one net for each part.
+# Rows with share = N each hold 1/N of their letters' fingers.
 @dataclass
 class Row:
     block: str
@@ -58,25 +60,38 @@ class Row:
     letters: dict = field(default_factory=dict)
     share: int = 1
 
+    @property
+    def rails(self):
+        rails = self.well.split("|") if self.well else ["vss"]
+        if len(rails) != self.pattern.count("|") + 1:
+            raise SystemExit(f"row {self.name}: {len(rails)} wells for {self.pattern.count('|') + 1} parts")
+        return [rail.strip() for rail in rails]
+
 
 # FLOOR PLAN
 # Two columns with the Metal3 spine between them. Each column's MIM capacitors sit right above its
-# rows, so the NCC amplifier row meets CC and CN, and the stage-1 output row meets Cm.
+# rows, so the NCC amplifier row meets CC and CN, and the stage-1 output row meets Cm. The rows of the
+# right column start at the spine, so XMBM and XMPC stand first in theirs to keep n1 short.
 BOOST_SINKS = {"L": "XMSLB", "R": "XMSRB"}
+NCC_TAIL = {"T": "XMTL", "N": "XMN2", "M": "XMN1"}
 LEFT_ROWS = [
     Row("xea", "ea_boost_sinks_1", None, "D [L R R L] D", BOOST_SINKS, share=4),
     Row("xea", "ea_boost_sinks_2", None, "D [R L L R] D", BOOST_SINKS, share=4),
     Row("xea", "ea_boost_sinks_3", None, "D R L XMSDB L R D", BOOST_SINKS, share=4),
     Row("xea", "ea_boost_sinks_4", None, "D [L R R L] D", BOOST_SINKS, share=4),
     Row("xea", "ea_sinks", None, "D L R XMSD R L D", {"L": "XMSL", "R": "XMSR"}),
-    Row("xncc", "ncc_replica", "xncc_ps", "XMP2"),
-    Row("xncc", "ncc_pmos", "vin", "XMP1 XMV0 XMKB XMR1 XMR2 XMR3 XML1 XML2 XML3 XML4 XMD1 XMD3 XMH2 XMS2"),
-    Row("xncc", "ncc_nmos", None, "XMS1 XMS3 XMS4 XMD2 XMV1 D [T N T T M T] D D [A B B A] D XMH1 XMKD XMK",
-        {"T": "XMTL", "N": "XMN2", "M": "XMN1", "A": "XMA1", "B": "XMA2"}),
+    Row("xncc", "ncc_tail_1", None, "XMS1 XMS3 XMS4 XMD2 D [T N T T M T T M T T N T] D", NCC_TAIL, share=2),
+    Row("xncc", "ncc_tail_2", None, "XMV1 D [T N T T M T T M T T N T] D", NCC_TAIL, share=2),
+    Row("xncc", "ncc_bias", "vin | xncc_ps", "XMP1 XMV0 XMKB XMD1 | XMP2"),
+    Row("xncc", "ncc_load", "vin", "XMS2 XMR1 XMR2 XMR3 XML1 XML2 XML3 XMD3 XMH2"),
+    Row("xncc", "ncc_pair", None, "D [A B B A] D XMH1 XMKD XMK", {"A": "XMA1", "B": "XMA2"}),
 ]
 RIGHT_ROWS = [
-    Row("xea", "ea_boost_tail", "vin", "XMTB XMT"),
+    Row("xea", "ea_boost_tail", "vin", "XMTB XMT XMBT XMBS"),
     Row("xea", "ea_bias", "vin", "XMPU XMCB XMSB XMSBB"),
+    Row("xea", "ea_pulldown", None, "D M M M XMBD M M M D XMPS2 XMPS1 XMPK XMBK", {"M": "XMBM"}),
+    Row("xea", "ea_boost_pair", "n1 | xea_pa | vin | xea_bs", "XMPC | XMPB | XMPA | D [A B C C B A] D",
+        {"A": "XMB1", "B": "XMB2", "C": "XMB3"}),
     Row("xea", "ea_nmos", None, "D [S N S] D XMSLS XMSRS XMCLB XMCL XMCD XMCN XMCR XMCRB",
         {"S": "XMNS", "N": "XMND"}),
     Row("xea", "ea_pair", "xea_ts", "D [A B C C B A] D", {"A": "XM1", "B": "XM2", "C": "XM3"}),
@@ -84,7 +99,7 @@ RIGHT_ROWS = [
 ]
 
 # MIM capacitors above each column, left to right. The schematic's first terminal is the top plate;
-# Cm's bottom plate is on VOUT and CN's on the gate, the low-impedance sides.
+# the bottom plates (CC on nccin, Cm on VOUT, CN on the gate) face the low-impedance sides.
 LEFT_MIMS = ["xncc/XCC", "XCN"]
 RIGHT_MIMS = ["XCM"]
 
@@ -225,6 +240,7 @@ class Unit:
     pcell: str
     stripe_nets: list
     gate_net: str
+    part: int = 0        # well of the row
 
 
 def mos_kind(model):
@@ -256,6 +272,7 @@ def expand(row, devices):
             tokens += letters * repeats.pop()
         else:
             tokens.append(plain)
+    tokens = [token for word in tokens for token in re.split(r"(\|)", word) if token]
     for letter, count in fingers.items():
         if tokens.count(letter) != count:
             raise SystemExit(f"row {row.name}: {row.letters[letter]} has {count} fingers, the pattern "
@@ -265,10 +282,16 @@ def expand(row, devices):
 
 def row_units(row, devices, requests):
     tokens = expand(row, devices)
-    units, sizes = [], []
+    units, sizes, parts = [], [], []
     kind = "pmosHV" if row.well else "nmosHV"
-    rail = row.well or "vss"
+    rails = row.rails
+    part = 0
     for token in tokens:
+        if token == "|":
+            part += 1
+            continue
+        rail = rails[part]
+        parts.append(part)
         if token == "D":
             units.append(None)
             sizes.append(None)
@@ -291,15 +314,16 @@ def row_units(row, devices, requests):
         pcell = pcell_name(kind, params)
         requests[pcell] = (kind, params)
         nets = [s if index % 2 == 0 else d for index in range(ng + 1)]
-        units.append(Unit(key, pcell, nets, g))
+        units.append(Unit(key, pcell, nets, g, part))
         sizes.append(params if token in row.letters else None)
     for index, unit in enumerate(units):
         if unit is None:
-            neighbour = next(sizes[j] for j in list(range(index + 1, len(units))) + list(range(index - 1, -1, -1))
-                             if sizes[j])
+            order = list(range(index + 1, len(units))) + list(range(index - 1, -1, -1))
+            neighbour = next(sizes[j] for j in order if sizes[j] and parts[j] == parts[index])
             pcell = pcell_name(kind, neighbour)
             requests[pcell] = (kind, neighbour)
-            units[index] = Unit("dummy", pcell, [rail] * (int(neighbour["ng"]) + 1), rail)
+            rail = rails[parts[index]]
+            units[index] = Unit("dummy", pcell, [rail] * (int(neighbour["ng"]) + 1), rail, parts[index])
     return units
 
 
@@ -339,17 +363,24 @@ class RowPlan:
     units: list
     placements: list = field(default_factory=list)   # (unit, pcell, x of the PCell origin in the row)
     width: float = 0.0
-    tie: str = ""
+    parts: list = field(default_factory=list)        # (x0, x1) of each well's tie strip
+    ties: list = field(default_factory=list)         # tie PCell of each part
 
 
 def plan_row(row, units, pcells):
     plan = RowPlan(row, units)
     x = 2.0
-    for unit in units:
+    starts = [0.0]
+    for index, unit in enumerate(units):
         pcell = pcells[unit.pcell]
+        if index and unit.part != units[index - 1].part:
+            x += WELL_GAP - UNIT_GAP
+            plan.parts.append((starts[-1], x - WELL_GAP + 1.0))
+            starts.append(x - 1.0)
         plan.placements.append((unit, pcell, x - pcell.active[0]))
         x += pcell.active[2] - pcell.active[0] + UNIT_GAP
     plan.width = x - UNIT_GAP + 1.5
+    plan.parts.append((starts[-1], plan.width - 0.5))
     return plan
 
 
@@ -357,9 +388,9 @@ def draw_row(top, plan, pcells, x0, y):
     """Tie strip, gate channel, devices and source-drain channel of one row from (x0, y) up."""
     row = plan.row
     gate, drain = Channel(f"{row.name}_gate"), Channel(f"{row.name}_drain")
-    tie_net = row.well or "vss"
-    gate.drop(tie_net, x0 + 0.42, x0 + 0.58, y + 0.5)
-    gate_nets = list(dict.fromkeys([tie_net] + [unit.gate_net for unit in plan.units]))
+    for rail, (part_x0, _) in zip(row.rails, plan.parts):
+        gate.drop(rail, x0 + part_x0 + 0.42, x0 + part_x0 + 0.58, y + 0.5)
+    gate_nets = list(dict.fromkeys(row.rails + [unit.gate_net for unit in plan.units]))
     device_y = y + 1.9 + TRACK * (len(gate_nets) - 1) + 1.2
     device_top = device_y
     for unit, pcell, offset in plan.placements:
@@ -381,7 +412,8 @@ def draw_row(top, plan, pcells, x0, y):
     for index, net in enumerate(drain.nets):
         drain.y[net] = device_top + 1.2 + TRACK * index
 
-    top.add(gdstk.Reference(pcells[plan.tie].cell, (snap(x0), snap(y))))
+    for tie, (part_x0, _) in zip(plan.ties, plan.parts):
+        top.add(gdstk.Reference(pcells[tie].cell, (snap(x0 + part_x0), snap(y))))
     first = plan.placements[0]
     last = plan.placements[-1]
     left = x0 + first[2] + first[1].bbox[0]
@@ -389,13 +421,14 @@ def draw_row(top, plan, pcells, x0, y):
     box(top, THICK_OXIDE, left, device_y - 1.0, right, device_top + 0.62)
     if row.well:
         box(top, PSD, left + 0.44, device_y - 0.7, right - 0.44, device_top + 0.4)
-        box(top, NWELL, x0 - 0.5, y - 0.5, max(x0 + plan.width, right) + 0.2, device_top + 0.62)
+        for index, (part_x0, part_x1) in enumerate(plan.parts):
+            part_right = x0 + part_x1 + 0.7 if index < len(plan.parts) - 1 else max(x0 + plan.width, right) + 0.2
+            box(top, NWELL, x0 + part_x0 - 0.5, y - 0.5, part_right, device_top + 0.62)
     return [gate, drain], drain.y[drain.nets[-1]] + ROW_GAP + 1.0
 
 
 def channel_nets(plan):
-    tie_net = plan.row.well or "vss"
-    gate = {tie_net} | {unit.gate_net for unit in plan.units}
+    gate = set(plan.row.rails) | {unit.gate_net for unit in plan.units}
     drain = {net for unit in plan.units for net in unit.stripe_nets}
     return [gate, drain]
 
@@ -506,9 +539,10 @@ def build():
     plans = {side: [plan_row(row, units, pcells) for row, units in rows] for side, rows in columns.items()}
     for plan in (plan for side in plans.values() for plan in side):
         kind = "ntap1" if plan.row.well else "ptap1"
-        params = tie_params(snap(plan.width - 0.5))
-        plan.tie = pcell_name(kind, params)
-        requests[plan.tie] = (kind, params)
+        for part_x0, part_x1 in plan.parts:
+            params = tie_params(snap(part_x1 - part_x0))
+            plan.ties.append(pcell_name(kind, params))
+            requests[plan.ties[-1]] = (kind, params)
     pcells = generate_pcells(requests)
 
     # SPINE

@@ -87,21 +87,24 @@ above stand in signoff/pending.
 ldo_core (ldo_ea, ldo_ncc, Cm and CN) is drawn by `layout/ldo_core.py` from the kit's PCells,
 which KLayout generates into build/layout/pcells. The script reads every size from the three
 cell files, so a resized schematic is drawn again by `make layout`. The rows stand in two
-columns with the Metal3 spine between them: the stage-1 bias units, stage 2, cascodes, pair and
-mirror on the right under Cm, the NCC, the sinks and the four rows of boost sinks on the left
-under CC and CN. The input pair (with the soft-start input), the NCC pair, the sinks and
-the boost sinks are common-centroid with dummies, the mirrors interdigitated with dummies, and
-each sink diode sits in the middle of the sinks it feeds. Every row has its own tie strip, and
-a ptap1 ring surrounds the core. Its own analog configuration, signoff/ldo_core.toml, holds DRC,
-LVS, one row on the core alone and the layout fault.
+columns with the Metal3 spine between them. On the right, under Cm, are the stage-1 bias units,
+the large-error pull-down, the boost pair with the n1 preset, stage 2, the cascodes, the pair
+and the mirror. On the left, under CC and CN, are the four rows of boost sinks, the sinks and the
+NCC, whose tail mirror takes two rows and whose pair sits at the top. The input pair (with the
+soft-start input), the boost pair, the NCC pair, the NCC tail mirror, the sinks and the boost
+sinks are common-centroid with dummies, the mirrors interdigitated with dummies, and each sink
+or mirror diode sits in the middle of the devices it feeds. A PMOS row can hold wells on
+different nets, each with its own tie. Every row has its own tie strip, and a ptap1 ring
+surrounds the core. Its own analog configuration, signoff/ldo_core.toml, holds DRC, LVS, one row
+on the core alone and the layout fault.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 33,103 um2 | `signoff run signoff/ldo_core.toml -j 2` |
-| extracted wiring capacitance | 1,458 fF | same run |
-| NCC gain at 1 MHz, extracted (schematic) | tt 2.22 (2.41), ss_cold 2.08 (2.28), ff_hot 2.35 (2.54) | same run; schematic from `signoff sim ... --schematic` |
-| LU.b, largest N+ distance to a tie | 11.10 um of 20 um | `make layout-rules` |
-| smallest wide-line spacing margin | Metal4 0.86 um, Metal1 3.46 um | `make layout-rules` |
+| area, extracted | 36,816 um2 (180 um by 205 um) | `signoff run signoff/ldo_core.toml -j 2` |
+| wiring capacitance, extracted | 1,897 fF | same run |
+| NCC gain at 1 MHz, extracted (schematic) | tt 1.98 (2.04), ss_cold 1.89 (1.97), ff_hot 2.05 (2.12) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
+| LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.10 um of 20 um | `make layout-rules` |
+| smallest wide-line spacing margin, drawn layout (the GDS that is extracted) | Metal4 0.86 um, Metal1 2.84 um | `make layout-rules` |
 
 ## Use
 
