@@ -38,7 +38,8 @@ echo "vout_mv = $&vout_mv"
 * An operating point that is not settled can leave VOUT off by more than the offset can.
 * The same holds for the NCC input behind its high-resistance path. The probes' files are then
 * not written, so the run gives no figure.
-let ncc_in_dev_mv = abs(v(xdut.xcore.xncc.ni) - v(xdut.xcore.xncc.vcm)) * 1000
+* The drawn core is simulated flat, so its inner nets carry the extracted names (xncc/ni is xncc_ni).
+let ncc_in_dev_mv = abs(v(xdut.xcore.xncc_ni) - v(xdut.xcore.xncc_vcm)) * 1000
 echo "ncc_in_dev_mv = $&ncc_in_dev_mv"
 if (abs(vout_mv - 1200) > 36) | (ncc_in_dev_mv > 10)
   echo "error: the operating point is unsettled, VOUT $&vout_mv mV, NCC input $&ncc_in_dev_mv mV off its bias"

@@ -28,24 +28,25 @@ BLOAD vl 0 i = v(prog) * min(1, max(v(vl), 0) / 0.1)
 * 200 us with the supplies ramped over 20 us settles both.
 .control
 optran 1 1 1 100n 200u 20u
-save v(vout) v(xdut.gate) v(xdut.xcore.xncc.ni) v(xdut.xcore.xncc.vcm)
+* The drawn core is simulated flat, so its inner nets carry the extracted names (xncc/ni is xncc_ni).
+save v(vout) v(xdut.gate) v(xdut.xcore.xncc_ni) v(xdut.xcore.xncc_vcm)
 tran 20n 400u
 meas tran gate_step pp v(xdut.gate) from=5u to=400u
 let gate_step_mv = gate_step * 1000
 echo "gate_step_mv = $&gate_step_mv"
-meas tran ni_peak max v(xdut.xcore.xncc.ni) from=5u to=400u
-meas tran ni_low min v(xdut.xcore.xncc.ni) from=5u to=400u
-meas tran ni_end avg v(xdut.xcore.xncc.ni) from=190u to=200u
-meas tran vcm_end avg v(xdut.xcore.xncc.vcm) from=190u to=200u
+meas tran ni_peak max v(xdut.xcore.xncc_ni) from=5u to=400u
+meas tran ni_low min v(xdut.xcore.xncc_ni) from=5u to=400u
+meas tran ni_end avg v(xdut.xcore.xncc_ni) from=190u to=200u
+meas tran vcm_end avg v(xdut.xcore.xncc_vcm) from=190u to=200u
 let ncc_in_excursion_mv = max(abs(ni_peak - vcm_end), abs(ni_low - vcm_end)) * 1000
 echo "ncc_in_excursion_mv = $&ncc_in_excursion_mv"
-meas tran ni_back avg v(xdut.xcore.xncc.ni) from=390u to=400u
-meas tran vcm_back avg v(xdut.xcore.xncc.vcm) from=390u to=400u
+meas tran ni_back avg v(xdut.xcore.xncc_ni) from=390u to=400u
+meas tran vcm_back avg v(xdut.xcore.xncc_vcm) from=390u to=400u
 let ncc_in_dev_mv = max(abs(ni_end - vcm_end), abs(ni_back - vcm_back)) * 1000
 echo "ncc_in_dev_mv = $&ncc_in_dev_mv"
 
 * recovery after the release, to 10 mV of the bias
-let away = (abs(v(xdut.xcore.xncc.ni) - v(xdut.xcore.xncc.vcm)) gt 0.01) * (time gt 200u)
+let away = (abs(v(xdut.xcore.xncc_ni) - v(xdut.xcore.xncc_vcm)) gt 0.01) * (time gt 200u)
 let ncc_in_back_us = (vecmax(time * away) - 200u) * 1e6
 echo "ncc_in_back_us = $&ncc_in_back_us"
 .endc

@@ -30,7 +30,8 @@ BLOAD vl 0 i = {iload} * min(1, max(v(vl), 0) / 0.1)
 .nodeset v(xdut.en_bias)=0 v(xdut.en_ss)=0 v(xdut.en_ncg)=0 v(vout)=0
 
 .control
-save v(vout) v(en) v(pg) v(xdut.xcore.xncc.ni) v(xdut.xcore.xncc.vcm)
+* The drawn core is simulated flat, so its inner nets carry the extracted names (xncc/ni is xncc_ni).
+save v(vout) v(en) v(pg) v(xdut.xcore.xncc_ni) v(xdut.xcore.xncc_vcm)
 tran 2n 14u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_pg when v(pg)=0.5 rise=1
@@ -47,8 +48,8 @@ echo "pg_margin_us = $&pg_margin_us"
 meas tran vout_pg find v(vout) at=t_pg
 let vout_pg_pct = (vout_pg - vfinal) / vfinal * 100
 echo "vout_pg_pct = $&vout_pg_pct"
-meas tran ni_pg find v(xdut.xcore.xncc.ni) at=t_pg
-meas tran vcm_pg find v(xdut.xcore.xncc.vcm) at=t_pg
+meas tran ni_pg find v(xdut.xcore.xncc_ni) at=t_pg
+meas tran vcm_pg find v(xdut.xcore.xncc_vcm) at=t_pg
 let ncc_in_dev_mv = abs(ni_pg - vcm_pg) * 1000
 echo "ncc_in_dev_mv = $&ncc_in_dev_mv"
 meas tran vpeak max v(vout) from=t_en to=14u

@@ -25,7 +25,7 @@ XMCN vcnb boostb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * Its vfb side pulls n1 down only beyond three fifths of its tail, that is while VOUT lags the ramp
 * by some tens of millivolts, so Cm no longer sets the slew, and it is below threshold in regulation.
 XMBT bt vbp vin vin sg13_hv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u   $ five units, 2.5 uA
-XMBS bs boostb bt vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS bs vss bt vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ always on, so that the pull-down also speeds the recovery from full load steps
 XMB1 bx vfb bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMB2 vss vref bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMB3 vss vramp bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
@@ -43,6 +43,7 @@ XMPK pb vbn pks vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMPS1 pks boost vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPC pcs pb n1 n1 sg13_hv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u   $ four times XMPB
 XMPS2 pcs boost vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPBU pb en vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ boost is high in power-down too, so pb goes to VIN there and XMPC stays off
 
 * INPUT PAIR
 XM1 fl vfb ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u   $ weak inversion, gm/ID 20 at tt and 17 at 85 C, 80 um2 for matching
