@@ -21,9 +21,11 @@ XMCRB n1 vcnb fr vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.36u pd
 XMCP vcnb boostb vcn vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ boost cascode gates at vcn, or at VSS
 XMCN vcnb boostb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Large-error pull-down. A second pair compares vfb with VREF and the ramp while the boost is on.
-* Its vfb side pulls n1 down only beyond three fifths of its tail, that is while VOUT lags the ramp
-* by some tens of millivolts, so Cm no longer sets the slew, and it is below threshold in regulation.
+* LARGE-ERROR PULL-DOWN
+* A second pair compares vfb with VREF and the ramp whenever the bias runs.
+* Its vfb side pulls n1 down only beyond three fifths of its tail, that is while VOUT lags by some
+* tens of millivolts (a wake, a full load step, a VIN dip), so Cm no longer sets the slew there.
+* In regulation it stays below threshold.
 XMBT bt vbp vin vin sg13_hv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u   $ five units, 2.5 uA
 XMBS bs vss bt vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ always on, so that the pull-down also speeds the recovery from full load steps
 XMB1 bx vfb bs bs sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u

@@ -250,6 +250,32 @@ Bias and VIN dips
 - **Dead bias in the accuracy deck.** A dead bias used to print no figure. The deck now prints
   vout_err_pct = 100 when the ground current is under 5 uA, so the row fails.
 
+Power-down and recovery, second pass
+------------------------------------
+
+- **Leakage through the n1 preset.** The boost input of ldo_ea is en_ncg's complement, which is
+  high in power-down too, so the preset's switches were on while its bias was off. pb floated,
+  the clamp XMPC conducted from n1 (held at VIN) to VSS, and the macro drew 424 nA at ss, -20 C,
+  1.62 V from reset and 8.9 uA just after a power-down that followed a wake (a trial of the
+  powerdown bench at -20 C, schematic; the powerdown row itself is judged only at ff_hot, where it
+  read 5.8 nA). A PMOS (XMPBU) now pulls pb to VIN while en is low. The project rows
+  powerdown_current_ends and powerdown_current_after_wake hold both temperature ends.
+- **Retention on the extracted core.** The first full run on the extraction read 1167 mV at
+  ss_cold in retention_through_core_reset against 1176 mV (1178.7 mV on the schematic). The row's
+  window opens 3 us after a 0.5 to 5 mA step, and with the boost off n1 is pulled down by only
+  twice the cascode current, so VOUT climbed back at well under 0.1 V/us. The large-error
+  pull-down now stays on whenever the bias runs, not only during the wake (its threshold lies
+  beyond about 30 mV at the feedback node, so it is idle in regulation). The same run then read
+  1199.7 mV at worst (whole, every corner, extracted), for 2.5 uA more ground current.
+- **Probes of the extracted core.** Once ldo_core was simulated from its extraction, the wake,
+  ncc_settle and ncc_loop decks lost their probes of the NCC input, because the flat netlist
+  names xncc/ni as xncc_ni, and their rows gave no value. The decks now probe the extracted names.
+- **A fault that the extraction hid.** The planted fault cm_on_gate edits the schematic of
+  ldo_core, but the benches simulate the layout, so the first full run on the extraction did not
+  catch it. The layout script takes each capacitor's nets from the netlist, so the fault now
+  rebuilds the layout (build = "make layout"), and the load step then reads 415 to 628 mV at tt
+  (a patched copy, extracted).
+
 Drawn core
 ----------
 
@@ -293,8 +319,8 @@ ldo_core is drawn by ``layout/ldo_core.py`` (``make layout``). Figures here are 
   failed in ``signoff extract`` ("the port vbn has no label on a drawn shape of the top cell"),
   since the extraction must keep the schematic's port list. A port that no device uses now gets a
   short Metal3 trunk with its pin. Netgen then matches, both sides with 14 equivalent pins and 41
-  nets. Taking vbn out of the port lists of ldo_ea and ldo_core (and of ldo_core's instance in
-  ldo_top) would remove the stub.
+  nets. Since the large-error pull-down and the n1 preset came in, ldo_ea uses vbn again, and
+  the stub is no longer drawn.
 - **Column heights.** With every stage-1 row in the right column (eight rows) the core came to
   186 um by 189 um (35,200 um2), with the left column 40 um short of the right. The sinks and
   boost sinks moved to the left and the stage-1 bias units to the right, which gives 186 um by

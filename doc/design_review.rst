@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before any circuit, by reading and hand calculation, and fixed. A second
 reading of the fixed plan found five more cases. The first-cut circuit then added two findings of
-its own. Each row names its covering test or run and whether that test passes on the first-cut
-schematic (signoff run, configuration ldo, kind models). Rows that fail stand in the pending list.
+its own, and a reading of the changed plan eight more. The tables up to "Review of the changed
+plan" give their status on the first-cut schematic. The first cut was then read as at a design
+review (DR11 to DR20), and the second pass that answers it was read twice more by reviewers who
+saw only the specification and the changed plan (S1 to S2, P1). The status of those rows comes
+from the full ``signoff run signoff/ldo.toml`` of the second pass, in which every bench that uses
+ldo_core simulates its extraction. Rows that fail stand in the pending list.
 
 Findings of the first review
 ----------------------------
@@ -247,3 +251,146 @@ and these changes, and worked cases by hand. Its findings, and what the benches 
      - Correct the figure.
      - The UGF sits at the output pole instead: 2.0 MHz in the loop bench and 2.13 MHz in the
        sizing model at tt and 0.5 mA, and the undershoot is 35 mV. Does not hold.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review (netlists, benches, configuration, figures), run at
+corners outside its rows, and studied with a nodal model of six loop arrangements. Figures in the
+last column are from the full run of the second pass (extracted core) unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and status
+   * - DR11
+     - ncg_ugf_ratio 1.16. With Cm from VOUT to n1 the crossing sits at the lower root of the
+       inner pair, which does not depend on the gate capacitance, so the ratio is bounded by
+       about 1/sin^2(PM) even with full cancellation.
+     - high
+     - The first cut's loop is kept, the pair is set flat at 0.5 mA (Q 0.72 on the schematic),
+       and each attempt is recorded.
+     - ncg_gain prints the ratio (0.964), the comparison Cm (4.12 pF against 4.71 pF) and the
+       ratio at equal Cm (0.961); ``make sizing`` prints the bound (1.27 at the model's 62.5 deg);
+       doc/attempts holds four attempts. The NCG side is the extracted core and the comparison
+       core is schematic, which costs the ratio about 0.07 (1.03 with both schematic). Out of
+       reach, listed.
+   * - DR12
+     - output_error -2.49 % at 3 sigma: triode folding sinks and a pair in strong inversion at
+       85 C.
+     - high
+     - Pair in weak inversion (w=40u l=2u, 1.5 uA tail), sinks saturated (w=3u l=8u) with their
+       own bias diode, cascode bias raised, mirror w=4u l=3u.
+     - output_error, 20 samples, every corner: -0.81 % at worst (ss_cold, 85 C, 1.62 V, 5 mA).
+       Passes.
+   * - DR13
+     - The headroom row read VIN - n1 and passed while the sinks and tails were in triode.
+     - high
+     - The row reads Vds - Vdsat of the tail, sinks, cascodes, mirror output, stage-2 sink and
+       NCC tail, boost on and off.
+     - stage1_headroom (headroom bench, schematic copy of the core): 61.8 mV at worst, at the
+       NCC tail, ff_hot, 1.62 V. The NCC tail first read 7 to 33 mV; its mirror was widened and
+       its input bias raised. The pass device's margin is printed beside it (as low as 6.9 mV at
+       ff_hot, 1.62 V, 5 mA). Passes.
+   * - DR14
+     - Full-range steps leave 1.08 to 1.32 V, and the ringing window started after the event.
+     - high
+     - Ringing measured from the release edge; full-step extremes printed at every corner; the
+       large-error pull-down stays on after the wake. A transient assist comes later.
+     - load_step prints 981 to 1003 mV on the 0.5 to 5 mA step and 1428 to 1456 mV on its release
+       (all corners, both VIN), and release ringing of 0.001 to 4.7 mV. The assist is listed
+       (transient_assist).
+   * - DR15
+     - NCC gain 1.5 at 3 MHz with 30 deg of lag; its currents disagreed with their comments.
+     - medium
+     - Currents measured and the comments brought to them; three load units for a gain of two;
+       wider tail mirror.
+     - ncc_loop prints the NCC's gain and phase at the main loop's UGF: 1.39 to 2.41 and -14 to
+       -32 deg at 0.5 mA over corners and 10 samples. ncc_gain_margin 17.4 dB at worst. Passes.
+   * - DR16
+     - With the boost on the triode sinks cost stage-1 gain, and the wake overshot 25 mV at 0.5 mA.
+     - medium
+     - DR12's headroom with the boost on; boost cascodes in parallel.
+     - wake_overshoot_light: 8.4 mV at worst (ff_hot). Passes.
+   * - DR17
+     - The main bias started only from a kick; a dead bias printed no accuracy figure.
+     - medium
+     - A weak continuous start-up (0.16 to 0.31 uA); the accuracy deck prints 100 % for a dead
+       bias.
+     - vin_dip rows: VOUT back within 2 % 20 us after the dip and 0.39 uA of bias at worst.
+       The 1 us dip to 1.0 V does not collapse the bias, so bias_start also shorts vbn for 1 us
+       with en high: the bias revives in 0.54 us at tt (schematic), and stays dead without the
+       continuous start-up. Passes.
+   * - DR18
+     - PG is a timer, also with VIN absent.
+     - medium
+     - A power-good qualified by VOUT comes after the specification's rows.
+     - Listed (pg_vout_qualified).
+   * - DR19
+     - A search that stops at its bracket end gives a false ratio.
+     - medium
+     - The bracket is 0.87 to 21.6 pF, a match at either end fails the bench, and the ratio at
+       equal Cm is printed.
+     - ncg_gain and its tests (tests/test_search.py). Passes; the match is at 4.12 pF.
+   * - DR20
+     - The model fault halved the load's resistance but was said to double K.
+     - low
+     - The fault halves the resistance, K falls to about 1, and a model figure holds K.
+     - Comes with the model; listed (fault_ncc_triode_halved).
+
+Review of the second pass
+-------------------------
+
+The second pass changed the plan: stage 1 re-biased with its own sink bias, boost cascodes, a
+large-error pull-down and an n1 preset in the wake boost, a continuous start-up in the bias, a
+three-unit NCC load with a wider tail mirror, Cm of 4.7 pF and CN of 0.1 pF, and the drawn core.
+A reviewer who had no part in it read only the specification, the plan and these changes, and
+ran trial decks on the schematic. A second such reviewer then read the pull-down made permanent
+and the preset's power-down hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and status
+   * - S1
+     - The boost input is high in power-down too, so the preset's switches were on while pb
+       floated, and XMPC conducted from n1 to VSS: 424 nA at ss, -20 C, 1.62 V from reset and
+       8.9 uA just after a power-down that followed a wake. The powerdown row is judged only at
+       ff_hot, where it read 5.8 nA.
+     - high
+     - XMPBU pulls pb to VIN while en is low.
+     - Project rows powerdown_current_ends (from reset, -20 and 85 C, both VIN, every corner):
+       6.1 nA at worst; powerdown_current_after_wake (powerdown_wake bench): 10.0 nA at worst.
+       Passes.
+   * - S2
+     - At ss_cold the NCC input hold does not hold: the gate's soft-start swing through CC drags
+       vcm down (0.90 to 0.16 V), and the input is still 88 mV off its bias at PG at 5 mA. The loop
+       is not hurt (79.9 against 80.5 deg with the offset forced).
+     - low
+     - Stiffen vcm (a capacitor or a follower) and give the hold a switch that conducts at
+       mid-rail at 1.62 V, -20 C.
+     - wake prints ncc_in_dev_mv at PG: 108 mV at ss_cold, 5 mA, and at most 2.2 mV at the other
+       corners. Not fixed; listed (ncc_hold_ss_cold).
+   * - P1
+     - The comment above the large-error pull-down still said it acted only with the boost.
+     - low
+     - Comment corrected.
+     - None needed.
+
+Cases that the reviewers worked and that did not fail: the pull-down's threshold under
+mismatch (20 samples at ss_cold: it turns on at 24.6 mV mean, 5.7 mV sigma, 16.6 mV at least, at
+the feedback node, so it stays idle in regulation to about 4 sigma); the loop with the pull-down
+partly on (undershoot of a small step unchanged, a 1.75 mV bounce); full steps and releases with
+the pull-down (time below 1.176 V from 3.46 to 1.44 us at ss_cold); VIN dips; the end of the boost
+at en_ncg (a 4 mV dip at ss_cold); the NCC input path in triode at ss_cold (140 us back, as
+measured); quiescent current (24 uA by hand, 24.2 uA in the run).

@@ -23,6 +23,7 @@ BENCHES = [
     ("ldo_core NCC local loop", "ncc_loop", 3),
     ("ldo_core load step", "load_step", 0),
     ("ldo_ss and the wake", "wake", 0),
+    ("ldo_pass and the latches in power-down", "powerdown", 0),
 ]
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]

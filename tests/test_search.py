@@ -171,7 +171,7 @@ def test_square_side_of_a_broken_core_fails(text):
 
 def fake_loop(margins):
     """loop_gain stand-in: the NCG core's margin, and the comparison core's as a function of side."""
-    def loop_gain(folder, core, cm_side=None):
+    def loop_gain(folder, core=None, cm_side=None):
         pm = margins["ncg"] if cm_side is None else margins["reference"](cm_side)
         return SimpleNamespace(pm_deg=pm, ugf=2e6 if cm_side is None else 1.6e6)
     return loop_gain

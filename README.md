@@ -6,10 +6,10 @@ powers down to nanoamps, and wakes under its own sequencer within 40 cycles of a
 Negative capacitance generation (NCG) at the pass gate cancels part of the gate capacitance, so
 the Miller capacitor can be cut back for the same phase margin.
 
-This is the first cut: every analog block is hand-written SPICE on sg13_hv devices, rppd
-resistors and MIM capacitors, with junction areas and estimated wire loads. ldo_core is drawn
-(see Layout below), and every bench that instantiates it simulates its extraction. The other
-blocks are simulated as schematic.
+Every analog block is hand-written SPICE on sg13_hv devices, rppd resistors and MIM capacitors,
+with junction areas. ldo_core (the error amplifier, the negative-capacitance amplifier, Cm and CN)
+is drawn (see Layout below), and every bench that instantiates it simulates its extraction. The
+other blocks are simulated as schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -48,37 +48,52 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 
 ## Results
 
-Figures from a full `signoff run signoff/ldo.toml` on the first-cut schematic (hand-written
-SPICE, no layout), at the corners each row names, worst case over the row's conditions. Nothing here comes from a model or an extracted layout yet.
+Figures from one full `signoff run signoff/ldo.toml` of the second pass, at the corners each row
+names, worst case over the row's conditions. "Extracted" means that the bench simulates ldo_core
+from its layout's extraction, with the other blocks as schematic; "schematic" means that the
+bench uses no drawn block (signoff's own table says "on the schematic" for every row). Nothing
+here comes from a model yet.
 
-| Row | Limit | First cut | Where | Status |
-|---|---|---|---|---|
-| ground current at 0.5 mA | at most 60 uA | 23.6 uA | tt | met |
-| power-down input current | at most 200 nA | 5.6 nA | ff_hot | met |
-| wake to 2 % at 5 mA | at most 5 us | 4.63 us | ss_cold | met |
-| load step 0.5 to 1 mA, undershoot | at most 200 mV (stretch 150) | 35.3 mV | ff_hot, 1.62 V | met |
-| phase margin, 0.5 to 5 mA | at least 50 deg | 55.0 deg | ff_hot, 0.5 mA, 1.62 V | met |
-| UGF ratio with and without CN | at least 1.3 | 1.16 | tt | missed |
-| output error, 3 sigma of 20 samples | within 2 % | -2.49 % | ss_cold, 85 C, 1.62 V, 5 mA | missed |
-| output noise, 10 Hz to 1 MHz | at most 250 uVrms (stretch) | 177 uVrms | tt | met |
-| whole circuit under its sequencer | 1176 to 1224 mV | 1199.5 mV | every corner | met |
-| NCC local-loop gain margin | at least 3 dB | 8.4 dB | ss_cold, 0.5 mA, 1.98 V, 10 samples | met |
-| bias start-up, slower of both loops | at most 1 us | 0.60 us | ss_cold, 1.62 V | met |
-| phase margin with the NCC input held (project) | at least 30 deg | 47.2 deg | ff_hot, 0.5 mA | met |
-| PG after VOUT is within 2 % (project) | at least 0 us | 0.18 us | ss_cold | met |
-| overshoot of a wake at 0.5 mA (project) | at most 24 mV | 25.0 mV | ff_hot | missed |
-| VOUT through a core reset and VCORE loss (project) | at least 1176 mV | 1195.2 mV | ss_cold | met |
-| VIN current after a VIN ramp with VCORE at 0 (project) | at most 200 nA | 6.7 nA | ff_hot, 10 samples | met |
-| NCC input 190 us after a 0.5 to 5 mA change and back (project) | at most 10 mV | 0.26 mV | ss_cold | met |
-| EN to en_ncg through the sequencer and a latch (project) | at most 4.5 us | 4.20 us | every corner, both VIN | met |
+| Row | Limit | Figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| ground current at 0.5 mA | at most 60 uA | 24.2 uA | tt | extracted | met |
+| power-down input current | at most 200 nA | 6.1 nA | ff_hot | extracted | met |
+| wake to 2 % at 5 mA | at most 5 us | 3.31 us | ss_cold | extracted | met |
+| load step 0.5 to 1 mA, undershoot | at most 200 mV (stretch 150) | 40.8 mV | ff_hot, 1.62 V | extracted | met |
+| phase margin, 0.5 to 5 mA | at least 50 deg | 56.6 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
+| UGF ratio with and without CN | at least 1.3 | 0.96 | tt | extracted against a schematic comparison core | out of reach |
+| output error, 3 sigma of 20 samples | within 2 % | -0.81 % | ss_cold, 85 C, 1.62 V, 5 mA | extracted | met |
+| output noise, 10 Hz to 1 MHz | at most 250 uVrms (stretch) | 136 uVrms | tt | extracted | met |
+| whole circuit under its sequencer | 1176 to 1224 mV | 1199.8 mV | every corner | extracted | met |
+| NCC local-loop gain margin | at least 3 dB | 17.4 dB | ss_cold, 0.5 mA, 1.98 V, 10 samples | extracted | met |
+| bias start-up, slower of both loops | at most 1 us | 0.61 us | ss_cold, 1.62 V | schematic | met |
+| phase margin with the NCC input held (project) | at least 30 deg | 39.4 deg | ff_hot, 0.5 mA | extracted | met |
+| PG after VOUT is within 2 % (project) | at least 0 us | 1.51 us | ss_cold | extracted | met |
+| overshoot of a wake at 0.5 mA (project) | at most 24 mV | 8.4 mV | ff_hot | extracted | met |
+| VOUT through a core reset and VCORE loss (project) | at least 1176 mV | 1199.7 mV | tt | extracted | met |
+| VIN current after a VIN ramp with VCORE at 0 (project) | at most 200 nA | 8.7 nA | ff_hot, 10 samples | extracted | met |
+| NCC input 190 us after a 0.5 to 5 mA change and back (project) | at most 10 mV | 0.08 mV | ss_cold | extracted | met |
+| EN to en_ncg through the sequencer and a latch (project) | at most 4.5 us | 4.20 us | ss_cold, 1.62 V | schematic | met |
+| smallest Vds - Vdsat in stage 1, stage 2 and the NCC tail (project) | at least 50 mV | 61.8 mV | ff_hot, 5 mA, 1.62 V (NCC tail) | schematic copy of the core | met |
+| VOUT 20 us after a 1 us VIN dip to 1.0 V at 5 mA (project) | within 2 % | 0.00 % | every corner | extracted | met |
+| bias current after that dip (project) | at least 0.1 uA | 0.39 uA | ss_cold | extracted | met |
+| power-down current at -20 and 85 C, both VIN (project) | at most 200 nA | 6.1 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| power-down current after a wake (project) | at most 200 nA | 10.0 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+
+Printed figures that no row holds, from the same run: Q of the dominant closed-loop pair at tt,
+0.5 mA is 0.79 to 0.80 extracted (0.72 on the schematic, at which Cm and CN were set); the full
+0.5 to 5 mA step takes VOUT down to 981 mV and its release up to 1456 mV (ff_hot, 1.62 V); the
+NCC input is up to 108 mV off its bias at PG (ss_cold, 5 mA). Each is listed in signoff/pending.
+The drawn core's own configuration, signoff/ldo_core.toml, ends in SIGNOFF PASS (see Layout).
 
 ![Loop gain at tt](doc/plots/loop_tt.png)
 
-The plot is the loop gain at tt from the loop bench of the same run (Tian's method at VOUT),
-drawn by `python3 scripts/plot_loop.py OUT LABEL RUN_FOLDER ...`.
+The plot is the loop gain at tt, 1.62 V, from the loop bench of the same run (Tian's method at
+VOUT, extracted core), drawn by `python3 scripts/plot_loop.py OUT LABEL RUN_FOLDER ...`.
 
-The model and the sequencer's own bench and flow are not built yet; their rows and every miss
-above stand in signoff/pending.
+The model and the sequencer's own bench and flow are not built yet; their rows, the UGF ratio and
+the open items above stand in signoff/pending. doc/crossings.rst holds the run of each block's
+shortest bench at the crossings of the ranges, outside CI (`make crossings`).
 
 ## Layout
 
