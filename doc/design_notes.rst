@@ -276,6 +276,18 @@ Power-down and recovery, second pass
   rebuilds the layout (build = "make layout"), and the load step then reads 415 to 628 mV at tt
   (a patched copy, extracted).
 
+Crossings
+---------
+
+- **Cascode headroom at ss and 85 C.** ``make crossings`` ran each block's shortest bench at
+  four crossings of the ranges (doc/crossings.rst). Every row held except stage1_headroom at
+  ss_hot (slow transistors and passives, 85 C), 1.62 V and 5 mA: 24.2 mV at the right cascode
+  with the boost off and 34.0 mV at its boost twin, against 50 mV. The pass device is out of
+  saturation there (pass margin -10.5 mV), so the loop drives the gate and n1 low and the
+  cascode's drain follows. Lowering the cascode bias would give the cascode its margin but
+  take the boost sinks at ss_cold below 50 mV (68.5 mV today), so the mend is a wider pass
+  device, which moves the loop and is not made yet. The case is listed.
+
 Drawn core
 ----------
 

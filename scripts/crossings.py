@@ -71,17 +71,23 @@ def command(bench, corner, samples, out):
             "--samples", str(samples), "-j", "2", "--out", str(out)]
 
 
-def run(block, bench, corner, samples, build):
+def run(block, bench, corner, samples, build, again=True):
+    """One bench at one crossing; with again False, the report of an earlier run is read."""
     out = build / f"{bench}.{corner}"
-    done = subprocess.run(command(bench, corner, samples, out), cwd=ROOT,
-                          capture_output=True, text=True)
-    (build / f"{bench}.{corner}.log").write_text(done.stdout + done.stderr)
+    log = build / f"{bench}.{corner}.log"
+    if again:
+        done = subprocess.run(command(bench, corner, samples, out), cwd=ROOT,
+                              capture_output=True, text=True)
+        log.write_text(f"exit {done.returncode}\n" + done.stdout + done.stderr)
+    if not log.is_file():
+        return Result(block, bench, corner, [], "no figure (not run)")
+    code, _, output = log.read_text().partition("\n")
     try:
         rows = read_table(out / "spec/table.md")
     except TableError as error:
-        tail = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        tail = output.strip().splitlines()[-1:] or ["no output"]
         return Result(block, bench, corner, [], f"no figure ({error}; {tail[0]})")
-    failure = "" if done.returncode == 0 else f"signoff sim exited with {done.returncode}"
+    failure = "" if code == "exit 0" else f"signoff sim ended with {code}"
     return Result(block, bench, corner, rows, failure)
 
 
@@ -97,8 +103,11 @@ def write_report(results, path):
         "=======================",
         "",
         "This file is written by ``make crossings`` (scripts/crossings.py) and is not edited by hand.",
-        "Each block's shortest bench ran once on the schematic, outside CI, at corners that the",
-        "sign-off corners do not pair (crossings/ldo_crossings.toml), each at VIN of 1.62 and 1.98 V:",
+        "Each block's shortest bench ran once, outside CI, at corners that the sign-off corners do",
+        "not pair (crossings/ldo_crossings.toml), each at VIN of 1.62 and 1.98 V. Benches that",
+        "instantiate ldo_core simulate its extraction; the others, and the headroom bench's own copy",
+        "of the core, are schematic. Rows that sweep temperature themselves (output_error and the",
+        "power-down rows) run at -20 and 85 C at each crossing. The crossings are:",
         "",
         "- ss_hot: slow transistors at 85 C, slow resistors and capacitors",
         "- ff_cold: fast transistors at -20 C, fast resistors and capacitors",
@@ -141,6 +150,8 @@ def main():
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--corner", action="append", help="only these corners")
     parser.add_argument("--report", default=str(ROOT / "doc/crossings.rst"))
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report from the runs already in build/crossings")
     args = parser.parse_args()
 
     build = ROOT / "build/crossings"
@@ -151,7 +162,7 @@ def main():
 
     # Four runs at a time, two ngspice processes each
     with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda job: run(*job, build), jobs))
+        results = list(pool.map(lambda job: run(*job, build, not args.report_only), jobs))
     for result in results:
         missed = [row["Row"] for row in result.rows if not row["Status"].startswith("met")]
         print(f"{result.bench} {result.corner}: {len(result.rows)} rows, {len(missed)} not met"

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crossings import Result, TableError, read_table, write_report  # noqa: E402
+from crossings import Result, TableError, read_table, run, write_report  # noqa: E402
 
 CASE = ROOT / "tests/cases/crossings/table.md"
 
@@ -53,3 +53,18 @@ def test_report_keeps_a_failed_run(tmp_path):
     assert "0.62794 us" in text
     assert "no figure (file missing)" in text
     assert text.count("   * - ") == 3
+
+
+def test_an_earlier_run_is_read_back(tmp_path):
+    (tmp_path / "bias_start.ss_hot/spec").mkdir(parents=True)
+    (tmp_path / "bias_start.ss_hot/spec/table.md").write_text(CASE.read_text())
+    (tmp_path / "bias_start.ss_hot.log").write_text("exit 1\nrow bias_startup, missed\n")
+    result = run("bias", "bias_start", "ss_hot", 0, tmp_path, again=False)
+    assert result.rows[0]["Worst"] == "0.62794"
+    assert result.failure == "signoff sim ended with exit 1"
+
+
+def test_a_run_that_never_happened_is_not_a_pass(tmp_path):
+    result = run("bias", "bias_start", "ff_cold", 0, tmp_path, again=False)
+    assert result.rows == []
+    assert result.failure == "no figure (not run)"
