@@ -130,12 +130,15 @@ Two commands, from the project's root:
 | `make` | builds the sequencer's compiled model for d_cosim, the gm/ID tables and the core's layout, and runs the whole-circuit bench at tt, printing its figures |
 | `make check` | runs the tests and the layout's rule margins, then `signoff run` on each configuration in signoff/ |
 
+`make crossings` runs each block's shortest bench at the crossings of the ranges and writes
+doc/crossings.rst (about 10 minutes on 8 cores, outside CI).
+
 `make sizing` prints the pole table of scripts/sizing.py (a small-signal nodal model of the loop
 on the gm/ID tables) for the chosen Cm, CN, replica ratio and pull-up.
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run took 898 s on
-8 cores.
+signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run, on a clean clone with an
+empty HOME, took 1065 s on 8 cores.
 
 `signoff` is a required tool, installed on the machine and never part of this project. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
