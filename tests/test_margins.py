@@ -12,6 +12,7 @@ from ldo_meas.ncc_gain import GAIN_RUN
 from ldo_meas.ncc_gain import measure as measure_ncc
 from ldo_meas.tian import VOLTAGE_RUN
 from test_tian import write_runs
+from refusal import assert_refused
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(0, 10, 10 * 40 + 1)
@@ -150,9 +151,7 @@ def test_broken_input_fails(tmp_path, damage):
     with pytest.raises(MeasurementError):
         measure(tmp_path)
     done = cli(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert done.stderr.startswith("error:")
+    assert_refused(done)
 
 
 # NCC GAIN AT THE MAIN LOOP'S CROSSING
@@ -222,6 +221,4 @@ def test_ncc_broken_input_fails(tmp_path, damage):
     with pytest.raises(MeasurementError):
         measure_ncc(tmp_path)
     done = ncc_cli(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert done.stderr.startswith("error:")
+    assert_refused(done)

@@ -10,6 +10,7 @@ import pytest
 from ldo_meas import MeasurementError, write_wrdata
 from ldo_meas.search import run_ngspice
 from ldo_meas.tian import CURRENT_RUN, VOLTAGE_RUN, closed_loop_q, measure, return_ratio
+from refusal import assert_refused
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "benches" / "tian_example.sp"
@@ -234,9 +235,7 @@ def test_cli_fails_on_a_loop_without_pair(tmp_path):
     freq = np.logspace(0, 9, 9 * 40 + 1)
     write_runs(tmp_path, freq, 1000 / (1 + 1j * freq / 1e3))
     done = cli(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert done.stderr.startswith("error:")
+    assert_refused(done)
 
 
 # BROKEN INPUTS
@@ -313,6 +312,4 @@ def test_broken_input_fails(tmp_path, damage):
     with pytest.raises(MeasurementError):
         measure(tmp_path)
     done = cli(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert done.stderr.startswith("error:")
+    assert_refused(done)
