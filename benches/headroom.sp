@@ -4,7 +4,7 @@ LDO headroom of the amplifier's current sources and cascodes, operating point wi
 * SCHEMATIC CORE
 * ldo_core's own blocks and capacitors under another name. Once ldo_core is drawn, every bench
 * that uses ldo_core simulates its flat extraction, whose device names the probes below would not
-* find, so this bench keeps reading the schematic. XCM and XCN must follow ldo_core's.
+* find, so this bench keeps reading the schematic. tests/test_core_copies.py holds it to ldo_core.
 .subckt ldo_core_schematic vin vss vbp vbn vref vfb vramp vout gate nccin en enb ncg ncgb
 XEA vin vss vbp vbn en ncgb ncg vref vfb vramp n1 gate ldo_ea
 XNCC vin vss en enb ncg ncgb nccin ncout ldo_ncc
