@@ -1,0 +1,197 @@
+// Self-checking testbench of the sequencer against the Python reference, with a reset test.
+`timescale 1ps / 1ps
+
+module ldo_seq_tb;
+
+    localparam longint HALF_PERIOD_PS = 62500;  // 8 MHz
+    localparam int     REPORTED       = 10;     // mismatches printed in full
+
+    logic       clk = 1'b0;
+    logic       en;
+    logic       rst_n;
+    logic [6:0] outputs;
+    logic       reset_en;
+    logic       reset_rst_n;
+    logic [6:0] reset_outputs;
+
+    int failures = 0;
+    int checks   = 0;
+    bit bad_input = 1'b0;
+
+    always #HALF_PERIOD_PS clk = ~clk;
+
+    // Both instances list their outputs in the order of the expected file's columns.
+    ldo_seq dut (
+        .CLK(clk), .EN(en), .RST_N(rst_n),
+        .set_bias(outputs[6]), .reset_bias(outputs[5]), .set_ss(outputs[4]),
+        .reset_ss(outputs[3]), .set_ncg(outputs[2]), .reset_ncg(outputs[1]), .pg(outputs[0])
+    );
+
+    ldo_seq reset_dut (
+        .CLK(clk), .EN(reset_en), .RST_N(reset_rst_n),
+        .set_bias(reset_outputs[6]), .reset_bias(reset_outputs[5]), .set_ss(reset_outputs[4]),
+        .reset_ss(reset_outputs[3]), .set_ncg(reset_outputs[2]), .reset_ncg(reset_outputs[1]),
+        .pg(reset_outputs[0])
+    );
+
+    function automatic string output_name(int column);
+        case (column)
+            0:       return "set_bias";
+            1:       return "reset_bias";
+            2:       return "set_ss";
+            3:       return "reset_ss";
+            4:       return "set_ncg";
+            5:       return "reset_ncg";
+            default: return "pg";
+        endcase
+    endfunction
+
+    // INPUT FILES
+    function automatic bit skipped(string line);
+        return line.len() == 0 || line[0] == "#" || line[0] == "\n";
+    endfunction
+
+    task automatic refuse(string path, string reason);
+        $display("error: %s: %s", path, reason);
+        bad_input = 1'b1;
+        failures++;
+    endtask
+
+    task automatic open_file(string name, output int fd, output string path);
+        if (!$value$plusargs({name, "=%s"}, path)) begin
+            refuse(name, "no +<file>= argument");
+            fd = 0;
+            return;
+        end
+        fd = $fopen(path, "r");
+        if (fd == 0) refuse(path, "cannot be opened");
+    endtask
+
+    // STIMULUS
+    task automatic drive();
+        int fd, code, rows, declared;
+        longint at;
+        int en_value, rst_n_value;
+        string path, line;
+        bit ended = 1'b0;
+
+        open_file("stimulus", fd, path);
+        if (fd == 0) return;
+        rows = 0;
+        while (!ended && $fgets(line, fd)) begin
+            if (skipped(line)) continue;
+            if ($sscanf(line, "end %d", declared) == 1) begin
+                ended = 1'b1;
+            end else begin
+                code = $sscanf(line, "%d %d %d", at, en_value, rst_n_value);
+                if (code != 3 || at < $time || en_value > 1 || rst_n_value > 1
+                        || en_value < 0 || rst_n_value < 0) begin
+                    refuse(path, {"bad line: ", line});
+                    break;
+                end
+                #(at - $time);
+                en    = en_value[0];
+                rst_n = rst_n_value[0];
+                rows++;
+            end
+        end
+        $fclose(fd);
+        if (!ended || declared != rows) refuse(path, "truncated");
+    endtask
+
+    // COMPARISON WITH THE REFERENCE
+    task automatic compare();
+        int fd, code, rows, declared, column;
+        longint at;
+        int value [7];
+        string path, line;
+        bit ended = 1'b0;
+        bit code_ok;
+
+        open_file("expected", fd, path);
+        if (fd == 0) return;
+        rows = 0;
+        while (!ended && $fgets(line, fd)) begin
+            if (skipped(line)) continue;
+            if ($sscanf(line, "end %d", declared) == 1) begin
+                ended = 1'b1;
+                continue;
+            end
+            code = $sscanf(line, "%d %d %d %d %d %d %d %d", at,
+                           value[0], value[1], value[2], value[3], value[4], value[5], value[6]);
+            code_ok = code == 8 && at > $time;
+            foreach (value[column]) code_ok &= value[column] == 0 || value[column] == 1;
+            if (!code_ok) begin
+                refuse(path, {"bad line: ", line});
+                break;
+            end
+            #(at - $time);
+            rows++;
+            for (column = 0; column < 7; column++) begin
+                checks++;
+                if (outputs[6 - column] !== value[column][0]) begin
+                    failures++;
+                    if (failures <= REPORTED)
+                        $display("mismatch at %0d ps: %s is %b, expected %0d (EN %b, RST_N %b)",
+                                 at, output_name(column), outputs[6 - column], value[column], en, rst_n);
+                end
+            end
+        end
+        $fclose(fd);
+        if (!ended || declared != rows) refuse(path, "truncated");
+    endtask
+
+    // RESET TEST
+    // EN and RST_N start unknown. Once RST_N falls, every output must be known at
+    // once and at both samples of every cycle after, also while EN is still unknown.
+    bit reset_done = 1'b0;
+
+    task automatic expect_known(string when);
+        checks++;
+        if ($isunknown(reset_outputs)) begin
+            failures++;
+            $display("unknown output %b %s at %0d ps", reset_outputs, when, $time);
+        end
+    endtask
+
+    task automatic reset_watch();
+        wait (reset_rst_n === 1'b0);
+        while (!reset_done) begin
+            @(posedge clk) #1 expect_known("after an edge");
+            #(2 * HALF_PERIOD_PS - 3) expect_known("before an edge");
+        end
+    endtask
+
+    task automatic reset_test();
+        reset_en    = 1'bx;
+        reset_rst_n = 1'bx;
+        repeat (3) @(posedge clk);
+        #20000 reset_rst_n = 1'b0;
+        #1 expect_known("as RST_N falls");
+        repeat (4) @(posedge clk);
+        #30000 reset_en = 1'b1;
+        repeat (2) @(posedge clk);
+        #30000 reset_rst_n = 1'b1;
+        repeat (45) @(posedge clk);
+        #30000 reset_en = 1'b0;
+        repeat (8) @(posedge clk);
+        #30000 reset_rst_n = 1'b0;
+        #1 expect_known("as RST_N falls in power-down");
+        repeat (3) @(posedge clk);
+        reset_done = 1'b1;
+    endtask
+
+    initial begin
+        fork
+            drive();
+            compare();
+            reset_test();
+            reset_watch();
+        join
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        if (bad_input) $fatal(1, "the testbench could not read its inputs");
+        $finish(0);
+    end
+
+endmodule
