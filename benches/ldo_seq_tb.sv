@@ -47,8 +47,8 @@ module ldo_seq_tb;
     endfunction
 
     // INPUT FILES
-    function automatic bit skipped(string line);
-        return line.len() == 0 || line[0] == "#" || line[0] == "\n";
+    function automatic bit is_bit(integer value);
+        return !$isunknown(value) && (value == 0 || value == 1);
     endfunction
 
     task automatic refuse(string path, string reason);
@@ -67,61 +67,71 @@ module ldo_seq_tb;
         if (fd == 0) refuse(path, "cannot be opened");
     endtask
 
+    // The next data line, skipping comments. At the closing line "end N" or at the
+    // end of the file found is 0, and declared holds N, or -1 without that line.
+    task automatic next_row(int fd, output bit found, output string line, output int declared);
+        bit ended = 1'b0;
+        found    = 1'b0;
+        declared = -1;
+        while (!found && !ended && $fgets(line, fd)) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            if ($sscanf(line, "end %d", declared) == 1) ended = 1'b1;
+            else found = 1'b1;
+        end
+    endtask
+
+    task automatic close_file(int fd, string path, int rows, int declared);
+        $fclose(fd);
+        if (declared != rows) refuse(path, "truncated");
+    endtask
+
     // STIMULUS
     task automatic drive();
         int fd, code, rows, declared;
-        longint at;
-        int en_value, rst_n_value;
+        logic signed [63:0] at;
+        integer en_value, rst_n_value;
         string path, line;
-        bit ended = 1'b0;
+        bit found;
 
         open_file("stimulus", fd, path);
         if (fd == 0) return;
         rows = 0;
-        while (!ended && $fgets(line, fd)) begin
-            if (skipped(line)) continue;
-            if ($sscanf(line, "end %d", declared) == 1) begin
-                ended = 1'b1;
-            end else begin
-                code = $sscanf(line, "%d %d %d", at, en_value, rst_n_value);
-                if (code != 3 || at < $time || en_value > 1 || rst_n_value > 1
-                        || en_value < 0 || rst_n_value < 0) begin
-                    refuse(path, {"bad line: ", line});
-                    break;
-                end
-                #(at - $time);
-                en    = en_value[0];
-                rst_n = rst_n_value[0];
-                rows++;
+        forever begin
+            next_row(fd, found, line, declared);
+            if (!found) break;
+            code = $sscanf(line, "%d %d %d", at, en_value, rst_n_value);
+            if (code != 3 || $isunknown(at) || at < 0 || at < $time
+                    || !is_bit(en_value) || !is_bit(rst_n_value)) begin
+                refuse(path, {"bad line: ", line});
+                break;
             end
+            #(at - $time);
+            en    = en_value[0];
+            rst_n = rst_n_value[0];
+            rows++;
         end
-        $fclose(fd);
-        if (!ended || declared != rows) refuse(path, "truncated");
+        close_file(fd, path, rows, declared);
     endtask
 
     // COMPARISON WITH THE REFERENCE
     task automatic compare();
         int fd, code, rows, declared, column;
-        longint at;
-        int value [7];
+        logic signed [63:0] at;
+        integer value [7];
         string path, line;
-        bit ended = 1'b0;
-        bit code_ok;
+        bit row_ok, found;
 
         open_file("expected", fd, path);
         if (fd == 0) return;
         rows = 0;
-        while (!ended && $fgets(line, fd)) begin
-            if (skipped(line)) continue;
-            if ($sscanf(line, "end %d", declared) == 1) begin
-                ended = 1'b1;
-                continue;
-            end
+        forever begin
+            next_row(fd, found, line, declared);
+            if (!found) break;
             code = $sscanf(line, "%d %d %d %d %d %d %d %d", at,
                            value[0], value[1], value[2], value[3], value[4], value[5], value[6]);
-            code_ok = code == 8 && at > $time;
-            foreach (value[column]) code_ok &= value[column] == 0 || value[column] == 1;
-            if (!code_ok) begin
+            row_ok = code == 8 && !$isunknown(at) && at > 0 && at > $time;
+            foreach (value[column]) row_ok &= is_bit(value[column]);
+            if (!row_ok) begin
                 refuse(path, {"bad line: ", line});
                 break;
             end
@@ -137,8 +147,7 @@ module ldo_seq_tb;
                 end
             end
         end
-        $fclose(fd);
-        if (!ended || declared != rows) refuse(path, "truncated");
+        close_file(fd, path, rows, declared);
     endtask
 
     // RESET TEST

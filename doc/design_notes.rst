@@ -6,8 +6,8 @@ schematic (hand-written SPICE with junction areas, and cparasitic wire loads out
 core), run with ``signoff sim signoff/ldo.toml BENCH --schematic`` at the corner named, unless
 they are marked as extracted or as the full ``signoff run``. Figures marked "model" come from
 ``scripts/sizing.py``. The sections up to "Sequencer timing" are those of the first cut; the
-second pass (stage 1 re-biased, the pair set flat, the NCC and the bias mended) follows, and the
-drawn core comes last.
+second pass (stage 1 re-biased, the pair set flat, the NCC and the bias mended) follows, then the
+drawn core, and the sequencer's own bench and flow come last.
 
 Loop
 ----
@@ -404,3 +404,75 @@ of wiring. The ss_cold and ff_hot corners of the loop, and load_step and ncg_gai
 corner, have not been run on this extraction. The NCC gain figures of the layout are those of
 ``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 1.98, 1.89 and 2.05, against
 2.04, 1.97 and 2.12 on the schematic).
+
+Sequencer bench and flow
+------------------------
+
+The sequencer is checked against ``scripts/seq_reference.py``, a Python reference of the wake
+table that steps at the rising clock edges, with the two-flop EN synchroniser and RST_N acting
+at once. ``scripts/seq_cases.py --seed 1`` (``make seq-cases``) writes the stimulus and the
+reference's expected outputs to tests/cases/seq: full wakes, EN dropped at every edge of the
+wake, RST_N pulsed at every edge of the wake, pulses of EN and RST_N between two edges, and a
+random walk, with input changes 2 ps to 1 ns from a clock edge as well as mid-cycle. The Icarus
+testbench benches/ldo_seq_tb.sv compares every output just after and just before every rising
+edge. A second instance starts with EN and RST_N unknown and fails on any unknown output from
+the fall of RST_N on. The testbench exits non-zero when it cannot read its inputs.
+
+The routed sequencer comes from the kit's stock OpenROAD flow (``flow/run.sh``, through
+``finish``) at 8 MHz with the slow and fast Liberty, a 5 % derate in flow/ldo_seq.sdc and a hold
+margin of 0.1 ns. EN and RST_N are constrained as outputs of core registers on CLK, with 20 % of
+the period as input delay. RST_N has no synchroniser of its own. When it is released close to
+an edge, only en_meta and primed[0] see an input that differs from their reset value, so an
+asynchronous release can delay the arming of the resets by one edge and changes nothing else.
+The script then times the final database one corner at a time in OpenROAD (flow/sta.tcl, the
+corner's Liberty, the SDC with its derate and the flow's SPEF), and ``ldo_meas.flow_report``
+reads those reports and the detailed router's metrics and violation list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - failures, checks (logic, no corner)
+     - 0, 63,280
+     - ``signoff sim signoff/ldo.toml seq_bench --corner tt -j 2``
+   * - setup slack, slow corner, 5 % derate (routed)
+     - 98.87 ns
+     - ``signoff sim signoff/ldo.toml seq_flow --corner tt -j 2``
+   * - hold slack, fast corner, 5 % derate (routed)
+     - 0.102 ns
+     - same run
+   * - violations after detailed route
+     - 0
+     - same run
+   * - cells, flip-flops, hold delay cells
+     - 88, 15, 18 (1,542 um2 in a 140 um square die)
+     - same run, the flow's final report
+
+The setup figure is the recovery check of RST_N, because the 125 ns period leaves every data
+path with about 99 ns. Synthesis merges the three equal reset registers into one, so 15
+flip-flops remain of 17. The die is set by the platform's power ring and TopMetal1 stripes,
+which need a core of about 100 um. The run takes about a minute on three cores.
+
+The planted fault tests/faults/pg_early.patch (PG at edge 19) gives 2,089 failures in a patched
+copy (``signoff sim signoff/ldo.toml seq_bench --corner tt``). Six further slips, each applied
+by hand to a copy and not kept, were also caught: PG left out of the reset, a one-flop
+synchroniser, the resets without the two-edge arming, en_ncg one edge late, a counter that
+wraps, and a reset that ignores the released sets.
+
+- **Hold report read with the wrong sign.** The first report reader took every slack as the sum
+  of the required time and the negated arrival time, which holds for setup. For hold, OpenSTA
+  prints the same two lines but the slack is arrival less required, so the fast corner's report
+  was refused. The reader now signs the sum by the check.
+- **report_units into a file.** OpenROAD refuses ``report_units >> FILE`` (STA-0564), so
+  flow/sta.tcl wraps it in sta::redirect_file_append_begin. The reader refuses a report whose
+  time unit is not 1 ns.
+- **An unknown value in the stimulus.** The testbench first read its fields into 2-state
+  integers, and a line with x in it was driven onto RST_N instead of refused. The fields are
+  now 4-state and checked with $isunknown.
+- **Resets after a core reset.** A reference test expected no reset output in a wake that
+  starts four cycles after RST_N is released. EN was low at the first samples, so en_sync carried
+  a real low sample, and the resets are asserted from the third edge after the release until the
+  edge where set_bias rises. This is the sequencer's intended behaviour, and the test now
+  expects it.

@@ -57,30 +57,42 @@ def read_text(path):
         raise MeasurementError(f"{path}: unreadable ({error})") from None
 
 
+def summary_times(block):
+    """Required and arrival times between the last two rules of a path, above its slack."""
+    rules = [index for index, line in enumerate(block) if line.startswith("-----")]
+    if len(rules) < 2 or rules[-1] != len(block) - 1:
+        return None
+    times = {}
+    for line in block[rules[-2] + 1:rules[-1]]:
+        found = SUMMARY.match(line)
+        if not found or found.group(2) in times:
+            return None
+        times[found.group(2)] = float(found.group(1))
+    return times if len(times) == 2 else None
+
+
 def path_slacks(path, lines, check):
     """Slack of every path in the report, each checked against its summary lines."""
     slacks = []
-    summary = {}
+    block = []
     for line in lines:
         line = line.strip()
-        found = SUMMARY.match(line)
-        if found:
-            summary[found.group(2)] = float(found.group(1))
-            continue
         found = SLACK.match(line)
         if not found:
+            block.append(line)
             continue
         slack = float(found.group(1))
-        if set(summary) != {"required", "arrival"}:
+        times = summary_times(block)
+        if times is None:
             raise MeasurementError(f"{path}: slack {slack} without its required and arrival times")
         # The summary prints the arrival time negated.
-        margin = summary["required"] + summary["arrival"]
+        margin = times["required"] + times["arrival"]
         if abs((margin if check == "max" else -margin) - slack) > 2 * DIGITS:
             raise MeasurementError(f"{path}: slack {slack} disagrees with its required and arrival times")
         if (slack < 0) != (found.group(2) == "VIOLATED"):
             raise MeasurementError(f"{path}: slack {slack} marked {found.group(2)}")
         slacks.append(slack)
-        summary = {}
+        block = []
     return slacks
 
 

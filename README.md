@@ -91,8 +91,8 @@ The drawn core's own configuration, signoff/ldo_core.toml, ends in SIGNOFF PASS 
 The plot is the loop gain at tt, 1.62 V, from the loop bench of the same run (Tian's method at
 VOUT, extracted core), drawn by `python3 scripts/plot_loop.py OUT LABEL RUN_FOLDER ...`.
 
-The model and the sequencer's own bench and flow are not built yet; their rows, the UGF ratio and
-the open items above stand in signoff/pending. doc/crossings.rst holds the run of each block's
+The model is not built yet; its row, the UGF ratio and the open items above stand in
+signoff/pending. doc/crossings.rst holds the run of each block's
 shortest bench at the crossings of the ranges, outside CI (`make crossings`).
 
 ## Layout
@@ -132,6 +132,11 @@ Two commands, from the project's root:
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 doc/crossings.rst (about 10 minutes on 8 cores, outside CI).
+
+`make seq-bench` runs the sequencer's self-checking Icarus testbench and `make seq-flow` its
+OpenROAD flow (about a minute on three cores, into build/flow), each through `signoff sim`.
+`make seq-cases` writes the testbench's stimulus and expected outputs again from the seeded
+generator and the Python reference.
 
 `make sizing` prints the pole table of scripts/sizing.py (a small-signal nodal model of the loop
 on the gm/ID tables) for the chosen Cm, CN, replica ratio and pull-up.
