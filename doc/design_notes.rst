@@ -438,22 +438,26 @@ reads those reports and the detailed router's metrics and violation list.
      - 0, 63,280
      - ``signoff sim signoff/ldo.toml seq_bench --corner tt -j 2``
    * - setup slack, slow corner, 5 % derate (routed)
-     - 98.87 ns
+     - 98.86 ns
      - ``signoff sim signoff/ldo.toml seq_flow --corner tt -j 2``
    * - hold slack, fast corner, 5 % derate (routed)
-     - 0.102 ns
+     - 0.108 ns
      - same run
    * - violations after detailed route
      - 0
      - same run
    * - cells, flip-flops, hold delay cells
-     - 88, 15, 18 (1,542 um2 in a 140 um square die)
+     - 91, 15, 21 (1,591 um2 in a 140 um square die)
      - same run, the flow's final report
 
 The setup figure is the recovery check of RST_N, because the 125 ns period leaves every data
 path with about 99 ns. Synthesis merges the three equal reset registers into one, so 15
 flip-flops remain of 17. The die is set by the platform's power ring and TopMetal1 stripes,
 which need a core of about 100 um. The run takes about a minute on three cores.
+
+The routed netlist (6_final.v of that run) also passes the testbench in Icarus with the
+platform's cell models, 0 failures in 63,280 checks. That run was made once by hand and is not
+part of the bench.
 
 The planted fault tests/faults/pg_early.patch (PG at edge 19) gives 2,089 failures in a patched
 copy (``signoff sim signoff/ldo.toml seq_bench --corner tt``). Six further slips, each applied

@@ -4,11 +4,9 @@ current_design ldo_seq
 set clk_period 125.0
 create_clock -name clk -period $clk_period [get_ports CLK]
 set_clock_uncertainty 0.25 [get_clocks clk]
-set_clock_transition 0.5 [get_clocks clk]
 
 # INPUTS AND OUTPUTS
-# EN and RST_N come from core-domain registers on the same clock. EN is synchronised
-# again here, so its budget is loose; RST_N releases the flip-flops and is timed.
+# EN and RST_N come from core registers on CLK. RST_N is timed for recovery and removal.
 set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {EN RST_N}]
 set_input_transition 0.5 [get_ports {EN RST_N}]
 set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]

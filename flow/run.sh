@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+: "${FLOW_HOME:?is not set, it must name the flow folder of OpenROAD-flow-scripts}"
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${SEQ_FLOW_DIR:-$root/build/flow}
+work=$root/build/flow
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/ldo_seq/base
 

@@ -112,6 +112,8 @@ def read_timing(path, corner):
     if found.group(1) != check:
         raise MeasurementError(f"{path}: worst {found.group(1)} slack, expected {check}")
 
+    if any("clock network delay (ideal)" in line for line in lines):
+        raise MeasurementError(f"{path}: ideal clock, the routed tree was not timed")
     slacks = path_slacks(path, lines[:worst[0]], check)
     if not slacks:
         raise MeasurementError(f"{path}: no timed path")

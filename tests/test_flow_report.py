@@ -111,6 +111,7 @@ def test_report_of_the_other_corner_fails():
     ("timing_slow.rpt", "worst slack max 98.8667", "", "0 worst-slack lines"),
     ("timing_slow.rpt", " time 1ns", " time 1ps", "time unit"),
     ("timing_fast.rpt", "0.1021   slack (MET)", "-0.1021   slack (MET)", "disagrees"),
+    ("timing_fast.rpt", "network delay (propagated)", "network delay (ideal)", "ideal clock"),
 ])
 def test_garbled_timing_fails(tmp_path, name, old, new, reason):
     corner = name.split("_")[1].split(".")[0]
