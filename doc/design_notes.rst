@@ -450,8 +450,9 @@ reads those reports and the detailed router's metrics and violation list.
      - 91, 15, 21 (1,591 um2 in a 140 um square die)
      - same run, the flow's final report
 
-The setup figure is the recovery check of RST_N, because the 125 ns period leaves every data
-path with about 99 ns. Synthesis merges the three equal reset registers into one, so 15
+The setup figure is the recovery check of RST_N, and the worst output path follows at 98.90 ns.
+Both lose 25 ns of the 125 ns period to the input or output delay and under 1 ns to the cells.
+Synthesis merges the three equal reset registers into one, so 15
 flip-flops remain of 17. The die is set by the platform's power ring and TopMetal1 stripes,
 which need a core of about 100 um. The run takes about a minute on three cores.
 
