@@ -7,6 +7,7 @@ JOBS ?= $(shell nproc)
 include mk/seq.mk
 include mk/gmid.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 .PHONY: all whole check test signoff sizing crossings clean
 

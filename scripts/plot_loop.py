@@ -15,11 +15,8 @@ sys.path.insert(0, str(ROOT))
 from ldo_meas import tian  # noqa: E402
 
 
-def main(argv):
-    if len(argv) < 3 or len(argv) % 2 == 0:
-        sys.exit("usage: plot_loop.py OUT.png LABEL DIR [LABEL DIR ...]")
-    out, pairs = argv[0], list(zip(argv[1::2], argv[2::2]))
-    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+def draw(magnitude, phase, pairs):
+    """Gain and phase of each (label, run folder) on two axes."""
     for label, folder in pairs:
         result = tian.measure(folder)
         magnitude.semilogx(result.freq, 20 * np.log10(np.abs(result.loop)), label=f"{label}, PM {result.pm_deg:.0f} deg")
@@ -27,10 +24,18 @@ def main(argv):
     magnitude.axhline(0, color="grey", linewidth=0.5)
     magnitude.set_ylabel("|T| (dB)")
     magnitude.set_ylim(-60, 120)
-    magnitude.legend(fontsize=8)
     phase.axhline(-180, color="grey", linewidth=0.5)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
+
+
+def main(argv):
+    if len(argv) < 3 or len(argv) % 2 == 0:
+        sys.exit("usage: plot_loop.py OUT.png LABEL DIR [LABEL DIR ...]")
+    out, pairs = argv[0], list(zip(argv[1::2], argv[2::2]))
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    draw(magnitude, phase, pairs)
+    magnitude.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -1,0 +1,4 @@
+* hierarchical core
+.include ../hierarchy_cells.spice
+XCORE vin 0 vout gate ldo_core
+.end

@@ -1,0 +1,4 @@
+* loop at ff_hot
+.include cells.spice
+XCORE vin 0 vout gate ldo_core
+.end

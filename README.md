@@ -11,6 +11,9 @@ with junction areas. ldo_core (the error amplifier, the negative-capacitance amp
 is drawn (see Layout below), and every bench that instantiates it simulates its extraction. The
 other blocks are simulated as schematic with estimated wire loads.
 
+The [datasheet](doc/datasheet.md) holds the results, the main curves and the limits known today,
+written from the last signoff run.
+
 ## Block diagram
 
 ```
@@ -48,48 +51,64 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 
 ## Results
 
-Figures from one full `signoff run signoff/ldo.toml` of the second pass, at the corners each row
-names, worst case over the row's conditions. "Extracted" means that the bench simulates ldo_core
-from its layout's extraction, with the other blocks as schematic; "schematic" means that the
-bench uses no drawn block (signoff's own table says "on the schematic" for every row). Nothing
-here comes from a model yet.
+<!-- results: written by scripts/datasheet.py -->
+Figures from the `signoff run` of signoff/ldo.toml and signoff/ldo_core.toml on the sources of commit 49ce2ee (signoff 1.6c, verdicts OPEN and PASS), as in the [datasheet](doc/datasheet.md).
 
-| Row | Limit | Figure | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| ground current at 0.5 mA | at most 60 uA | 24.2 uA | tt | extracted | met |
-| power-down input current | at most 200 nA | 6.1 nA | ff_hot | extracted | met |
-| wake to 2 % at 5 mA | at most 5 us | 3.31 us | ss_cold | extracted | met |
-| load step 0.5 to 1 mA, undershoot | at most 200 mV (stretch 150) | 40.8 mV | ff_hot, 1.62 V | extracted | met |
-| phase margin, 0.5 to 5 mA | at least 50 deg | 56.6 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
-| UGF ratio with and without CN | at least 1.3 | 0.96 | tt | extracted against a schematic comparison core | out of reach |
-| output error, 3 sigma of 20 samples | within 2 % | -0.81 % | ss_cold, 85 C, 1.62 V, 5 mA | extracted | met |
-| output noise, 10 Hz to 1 MHz | at most 250 uVrms (stretch) | 136 uVrms | tt | extracted | met |
-| whole circuit under its sequencer | 1176 to 1224 mV | 1199.8 mV | every corner | extracted | met |
-| NCC local-loop gain margin | at least 3 dB | 17.4 dB | ss_cold, 0.5 mA, 1.98 V, 10 samples | extracted | met |
-| bias start-up, slower of both loops | at most 1 us | 0.61 us | ss_cold, 1.62 V | schematic | met |
-| phase margin with the NCC input held (project) | at least 30 deg | 39.4 deg | ff_hot, 0.5 mA | extracted | met |
-| PG after VOUT is within 2 % (project) | at least 0 us | 1.51 us | ss_cold | extracted | met |
-| overshoot of a wake at 0.5 mA (project) | at most 24 mV | 8.4 mV | ff_hot | extracted | met |
-| VOUT through a core reset and VCORE loss (project) | at least 1176 mV | 1199.7 mV | tt | extracted | met |
-| VIN current after a VIN ramp with VCORE at 0 (project) | at most 200 nA | 8.7 nA | ff_hot, 10 samples | extracted | met |
-| NCC input 190 us after a 0.5 to 5 mA change and back (project) | at most 10 mV | 0.08 mV | ss_cold | extracted | met |
-| EN to en_ncg through the sequencer and a latch (project) | at most 4.5 us | 4.20 us | ss_cold, 1.62 V | schematic | met |
-| smallest Vds - Vdsat in stage 1, stage 2 and the NCC tail (project) | at least 50 mV | 61.8 mV | ff_hot, 5 mA, 1.62 V (NCC tail) | schematic copy of the core | met |
-| VOUT 20 us after a 1 us VIN dip to 1.0 V at 5 mA (project) | within 2 % | 0.00 % | every corner | extracted | met |
-| bias current after that dip (project) | at least 0.1 uA | 0.39 uA | ss_cold | extracted | met |
-| power-down current at -20 and 85 C, both VIN (project) | at most 200 nA | 6.1 nA | ff_hot, 85 C, 1.98 V | extracted | met |
-| power-down current after a wake (project) | at most 200 nA | 10.0 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+Each figure is the worst over the row's conditions. The netlist column is read from the decks that the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with the other blocks as schematic, schematic means that it uses no drawn block, and model means the Python loop model. signoff's own table says "on the schematic" for every row because its configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the project's own rows and the drawn core's row.
 
-Printed figures that no row holds, from the same run: Q of the dominant closed-loop pair at tt,
-0.5 mA is 0.79 to 0.80 extracted (0.72 on the schematic, at which Cm and CN were set); the full
-0.5 to 5 mA step takes VOUT down to 981 mV and its release up to 1456 mV (ff_hot, 1.62 V); the
-NCC input is up to 108 mV off its bias at PG (ss_cold, 5 mA). Each is listed in signoff/pending.
-The drawn core's own configuration, signoff/ldo_core.toml, ends in SIGNOFF PASS (see Layout).
+| Row | Kind | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| ground current at 0.5 mA load (from a settled transient) | spec | at most 60 uA | 24.2 uA | tt | extracted | met |
+| power-down input current from VIN at 85 C | spec | at most 200 nA | 6.06 nA | ff_hot | extracted | met |
+| enable to within 2% of final output at 5 mA | spec | at most 5 us | 3.31 us | ss_cold | extracted | met |
+| undershoot for 0.5 to 1 mA in 50 ns into 1 nF | spec | at most 200 mV | 40.8 mV | ff_hot, 1.62 V | extracted | met |
+| loop phase margin from 0.5 to 5 mA | spec | at least 50 deg | 56.6 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
+| loop UGF at 0.5 mA over that with CN removed and the Miller capacitor re-tuned to equal margin | spec | at least 1.3 | 0.964 | tt | extracted and schematic | out of reach |
+| untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch | spec | at least -2 %, at most 2 % | -0.813 % | ss_cold, 5 mA, 85 C, 1.62 V, 3sigma of 20 samples | extracted | met |
+| the same load step, stretch limit | stretch | at most 150 mV | 40.8 mV | ff_hot, 1.62 V | extracted | met (stretch) |
+| output noise from 10 Hz to 1 MHz by .noise at 0.5 mA | stretch | at most 250 uVrms | 136.0 uVrms | tt | extracted | met (stretch) |
+| whole circuit: wakes under its sequencer and regulates, output at the end of the run | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | tt | extracted | met |
+| whole circuit at every corner | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | ss_cold | extracted | met |
+| gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample | spec | at least 3 dB | 17.4 dB | ss_cold, 0.5 mA, 1.98 V, sample 6 | extracted | met |
+| constant-gm bias: enable to within 10% of its final current, from a transient | spec | at most 1 us | 0.605 us | ss_cold, 1.62 V | schematic | met |
+| loop model's UGF against the transistors, absolute error, 0.5 and 5 mA | spec | at most 15 % | not measured |  | none | not measured |
+| failed checks of the sequencer's self-checking bench and reset test in Icarus | spec | at most 0 | not measured |  | none | not measured |
+| checks that the sequencer's bench ran | spec | at least 1 | not measured |  | none | not measured |
+| worst setup slack of the routed sequencer at the slow corner, 5% derate | spec | at least 0 ns | not measured |  | none | not measured |
+| worst hold slack of the routed sequencer at the fast corner, 5% derate | spec | at least 0 ns | not measured |  | none | not measured |
+| routing violations of the sequencer after detailed route | spec | at most 0 | not measured |  | none | not measured |
+| loop phase margin with the NCC input held, as in the wake before en_ncg | project | at least 30 deg | 39.4 deg | ff_hot, 0.5 mA, NCC input held | extracted | met |
+| power-good edge less the time of entering 2% of the final output, at 5 mA | project | at least 0 us | 1.51 us | ss_cold | extracted | met |
+| output overshoot of a wake at 0.5 mA | project | at most 24 mV | 8.36 mV | ff_hot, 0.5 mA | extracted | met |
+| lowest output through an RST_N pulse at 5 mA and a loss and return of VCORE with RST_N low | project | at least 1176 mV | 1199.7 mV | tt | extracted | met |
+| enables that come up set when VIN ramps with VCORE at 0, any mismatch sample | project | at most 0 | 0 | tt, sample 1 | extracted | met |
+| VIN current after a VIN ramp with VCORE at 0, any mismatch sample | project | at most 200 nA | 8.69 nA | ff_hot, sample 3 | extracted | met |
+| smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core | project | at least 50 mV | 61.8 mV | ff_hot, 5 mA, NCC input released, 1.62 V | schematic | met |
+| output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip | project | at least -2 %, at most 2 % | 0 % | tt | extracted | met |
+| bias diode current (0.5 uA unit at tt) at the end of the VIN dip run, with no new EN edge | project | at least 0.1 uA | 0.387 uA | ss_cold | extracted | met |
+| NCC input's distance from its bias 190 us after a load change from 0.5 to 5 mA, and after the change back | project | at most 10 mV | 0.0811 mV | ss_cold | extracted | met |
+| EN to en_ncg set through the sequencer, a kit inverter and its latch, at the line extremes (edge 34 is 4.25 us) | project | at most 4.5 us | 4.2 us | ss_cold, 1.62 V | schematic | met |
+| power-down input current from reset at both ends of temperature and VIN | project | at most 200 nA | 6.06 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| input current 30 us after a power-down that follows a wake, both ends of VIN and temperature | project | at most 200 nA | 10 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| NCC gain from the gate sense input to the CN plate at 1 MHz, core alone | core | at least 1.6, at most 2.4 | 1.89 | ss_cold | extracted | met |
+
+Printed figures that no row holds, from the same run:
+
+| Figure | Value | Where | Bench | Netlist |
+|---|---|---|---|---|
+| Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71) | 0.79 to 0.80 | tt, 0.5 mA, both VIN | loop | extracted |
+| highest Q, 0.5 to 5 mA | 0.85 | ff_hot, 0.5 mA, 1.98 V | loop | extracted |
+| highest Q with the NCC input held | 1.22 | ff_hot, 0.5 mA, NCC input held | loop | extracted |
+| lowest VOUT on the 0.5 to 5 mA step in 50 ns | 981 mV | ff_hot, 1.62 V | load_step | extracted |
+| highest VOUT on the release, 5 to 0.5 mA in 50 ns | 1456 mV | ff_hot, 1.62 V | load_step | extracted |
+| NCC input's distance from its bias at the PG edge | 108 mV | ss_cold | wake | extracted |
+<!-- end of results -->
 
 ![Loop gain at tt](doc/plots/loop_tt.png)
 
-The plot is the loop gain at tt, 1.62 V, from the loop bench of the same run (Tian's method at
-VOUT, extracted core), drawn by `python3 scripts/plot_loop.py OUT LABEL RUN_FOLDER ...`.
+The plot is the loop gain at tt, 1.62 V, 0.5 and 5 mA, from the loop bench of the same run
+(Tian's method at VOUT, extracted core). `make datasheet` draws it with the datasheet's other
+curves and writes the table above.
 
 The model and the sequencer's own bench and flow are not built yet; their rows, the UGF ratio and
 the open items above stand in signoff/pending. doc/crossings.rst holds the run of each block's
@@ -132,6 +151,11 @@ Two commands, from the project's root:
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 doc/crossings.rst (about 10 minutes on 8 cores, outside CI).
+
+`make datasheet` runs the decks of the last `signoff run` (under build/signoff) again with their
+waveforms written, draws the curves into doc/plots and writes doc/datasheet.md and the results
+above (outside CI, with matplotlib). It reads the model's sweeps under build/model/sweeps, and
+fails without them unless `DATASHEET_FLAGS=--no-model` is given.
 
 `make sizing` prints the pole table of scripts/sizing.py (a small-signal nodal model of the loop
 on the gm/ID tables) for the chosen Cm, CN, replica ratio and pull-up.
