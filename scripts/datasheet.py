@@ -74,16 +74,16 @@ def read_values(path):
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: unexpected header {lines[0] if lines else 'none'}")
     values = {}
-    for number, cells in enumerate(lines[1:], 2):
+    for line_number, cells in enumerate(lines[1:], 2):
         if len(cells) != 5:
-            raise DatasheetError(f"{path}:{number}: {len(cells)} fields, expected 5")
+            raise DatasheetError(f"{path}:{line_number}: {len(cells)} fields, expected 5")
         name, where, text, unit, _ = cells
         try:
             value = float(text)
         except ValueError:
-            raise DatasheetError(f"{path}:{number}: value '{text}' is not a number") from None
+            raise DatasheetError(f"{path}:{line_number}: value '{text}' is not a number") from None
         if not math.isfinite(value) or not name or not where:
-            raise DatasheetError(f"{path}:{number}: incomplete line")
+            raise DatasheetError(f"{path}:{line_number}: incomplete line")
         values.setdefault(name, []).append((value, where, unit))
     return values
 
@@ -296,13 +296,13 @@ def read_sweep(path, columns):
     if not lines or [cell.strip() for cell in lines[0]] != columns:
         raise DatasheetError(f"{path}: header {lines[0] if lines else 'none'}, expected {columns}")
     rows = []
-    for number, cells in enumerate(lines[1:], 2):
+    for line_number, cells in enumerate(lines[1:], 2):
         try:
             numbers = tuple(float(cell) for cell in cells)
         except ValueError:
-            raise DatasheetError(f"{path}:{number}: not a number in {cells}") from None
+            raise DatasheetError(f"{path}:{line_number}: not a number in {cells}") from None
         if len(numbers) != len(columns) or not all(math.isfinite(value) for value in numbers):
-            raise DatasheetError(f"{path}:{number}: {len(cells)} fields, expected {len(columns)} numbers")
+            raise DatasheetError(f"{path}:{line_number}: {len(cells)} fields, expected {len(columns)} numbers")
         rows.append(numbers)
     if len(rows) < 2:
         raise DatasheetError(f"{path}: fewer than two lines of data")
@@ -477,7 +477,8 @@ class Plot:
     bench: str
     points: list
     caption: str
-    extra: str = ""  # control lines added before .endc of a rerun deck; none means no rerun
+    extra: str = ""  # control lines added before .endc of a rerun deck; empty means no rerun
+    guard: tuple = ()  # (figure, lowest, highest) that the rerun must print
 
 
 PLOT_SPECS = [
@@ -493,13 +494,14 @@ PLOT_SPECS = [
          "Output noise density by .noise at 0.5 mA, and supply rejection by .ac from VIN in the same deck", "\n".join([
         "setplot noise1", "wrdata noise.txt onoise_spectrum", "reset", "alter vrefs acmag=0",
         "alter vin acmag=1", "op", "let supply_run_vout_mv = v(vout) * 1000",
-        'echo "supply_run_vout_mv = $&supply_run_vout_mv"', "ac dec 20 10 100meg", "wrdata psrr.txt v(vout)"])),
+        'echo "supply_run_vout_mv = $&supply_run_vout_mv"', "ac dec 20 10 100meg", "wrdata psrr.txt v(vout)"]),
+         ("supply_run_vout_mv", 1176, 1224)),
 ]
 LAYOUT_PLOT = "ldo_core_layout.png"
 MADE = RERUNS / "made.json"
 
 
-def rerun(source, target, extra, spiceinit):
+def rerun(source, target, extra, guard, spiceinit):
     """Copy a run folder, add the lines that write its waveforms, and run its deck again."""
     if target.exists():
         shutil.rmtree(target)
@@ -527,6 +529,8 @@ def rerun(source, target, extra, spiceinit):
     for name in before:
         if name not in after or not math.isclose(before[name], after[name], rel_tol=1e-4, abs_tol=1e-9):
             raise DatasheetError(f"{log}: {name} is {after.get(name)} against {before[name]} in the run")
+    if guard and not guard[1] <= after.get(guard[0], math.nan) <= guard[2]:
+        raise DatasheetError(f"{log}: {guard[0]} is {after.get(guard[0])}, outside {guard[1]} to {guard[2]}")
     return target
 
 
@@ -635,22 +639,25 @@ def make_plots(run, sweeps_folder, jobs):
         raise DatasheetError(f"{spiceinit}: file missing")
     init = re.sub(r"setcs sourcepath = .*", f"setcs sourcepath = ( $sourcepath '{ROOT}' )", spiceinit.read_text())
     spec = Path(run) / "ldo/spec"
-    jobs_list = []
+    reruns = []
     for plot in PLOT_SPECS:
         for point in plot.points:
-            if not (spec / plot.bench / point).is_dir():
-                raise DatasheetError(f"{spec / plot.bench / point}: run folder missing")
+            source = spec / plot.bench / point
+            if not source.is_dir():
+                raise DatasheetError(f"{source}: run folder missing")
             if plot.extra:
-                jobs_list.append((spec / plot.bench / point, RERUNS / f"{plot.bench}.{point}", plot.extra))
+                reruns.append((source, RERUNS / f"{plot.bench}.{point}", plot.extra, plot.guard))
     with ThreadPoolExecutor(jobs) as pool:
-        list(pool.map(lambda job: rerun(*job, init), jobs_list))
+        list(pool.map(lambda job: rerun(*job, init), reruns))
     made = {}
     for plot in PLOT_SPECS:
         base = RERUNS if plot.extra else spec / plot.bench
         folders = [base / (f"{plot.bench}.{point}" if plot.extra else point) for point in plot.points]
-        netlist = bench_netlist(spec / plot.bench)
+        kinds = {bench_netlist(spec / plot.bench / point) for point in plot.points}
+        netlist = kinds.pop() if len(kinds) == 1 else "extracted and schematic"
         draw(plot, folders, plot_title(plot, commit, netlist, sweeps), sweeps, PLOTS / plot.file)
         made[plot.file] = {"commit": commit, "netlist": netlist, "model": bool(sweeps)}
+    RERUNS.mkdir(parents=True, exist_ok=True)
     MADE.write_text(json.dumps(made, indent=1))
 
 
@@ -688,8 +695,8 @@ def result_lines(results):
 
 
 def run_sentence(commit, version, verdicts):
-    return (f"`signoff run` of signoff/ldo.toml and signoff/ldo_core.toml on the sources of commit {commit} "
-            f"(signoff {version}, verdicts {verdicts[0]} and {verdicts[1]})")
+    return (f"`signoff run signoff/ldo.toml` (SIGNOFF {verdicts[0]}) and `signoff run signoff/ldo_core.toml` "
+            f"(SIGNOFF {verdicts[1]}), signoff {version}, on the sources of commit {commit}")
 
 
 def printed_figures(spec):
@@ -732,6 +739,8 @@ def ugf_ratio_section(results, spec):
     result = next((result for result in results if result.row.name == "ncg_ugf_ratio"), None)
     if result is None or result.worst is None:
         raise DatasheetError("the run has no figure of ncg_ugf_ratio")
+    if not result.row.out_of_reach or result.status != "missed":
+        return []
     figures = printed(spec / "ncg_gain" / result.worst[1].split()[0])
     needed = ["ugf_ncg_mhz", "ugf_ref_mhz", "cm_ncg_pf", "cm_ref_pf", "pm_deg", "ugf_ratio_equal_cm"]
     missing = [name for name in needed if name not in figures]
@@ -755,7 +764,7 @@ def ugf_ratio_section(results, spec):
     attempts = attempts_of()
     text += ["", "Recorded attempts (doc/attempts):", "",
              table(["Record", "Attempt", "Figure"], [[name, title, figure] for name, title, figure in attempts])]
-    return "\n".join(text)
+    return ["## UGF ratio, out of reach", "\n".join(text)]
 
 
 def limits_section(step, release, pending_items, edge):
@@ -811,8 +820,8 @@ def write(run, sweeps_folder):
     if not intro:
         raise DatasheetError("README.md: no text before its first section")
     intro = "\n\n".join(part.strip() for part in intro[1].split("\n\n") if part.strip() and "doc/datasheet.md" not in part)
-    corners = [[corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
-                corner.get("res", "typ"), f"{corner.get('params', {}).get('vcore', '')} V"]
+    corners = [[corner["name"], corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
+                f"{corner['vdd']} V", f"{corner['temp']} C", f"{corner['params']['vcore']} V"]
                for corner in corners_of(CONFIGS["ldo"])]
     source = run_sentence(commit, version, (verdict, core_verdict))
     open_rows = [f"- {result.row.name}: {pending_rows[result.row.name]}" for result in results
@@ -829,35 +838,35 @@ def write(run, sweeps_folder):
         "## Block diagram", readme_section("Block diagram", readme),
         "## Ports", readme_section("Ports", readme),
         "## Operating conditions", table(["Quantity", "Range"], CONDITIONS),
-        "Every row is simulated at the corners below. Passives (rppd, MIM) and the HBT follow the corner's "
-        "resistor column.",
-        table(["Corner", "Process", "VIN", "Temperature", "Passives", "VCORE"], corners),
+        "Each row is simulated at those of the corners below that it names, and over its own VIN, load and "
+        "temperature where it gives them.",
+        table(["Corner", "MOS", "Resistors", "Capacitors", "VIN", "Temperature", "VCORE"], corners),
         "## Results", results_paragraph(),
         table(["Row", "Kind", "Limit", "Worst", "Where", "Netlist", "Status"], result_lines(results)),
-        "Rows that are not met, as signoff/pending holds them:", "\n".join(open_rows),
+        *(["Rows that are not met, as signoff/pending holds them:", "\n".join(open_rows)] if open_rows else []),
         "Figures that the benches print and no row holds, from the same run:",
         table(["Figure", "Value", "Where", "Bench", "Netlist"], figures),
         "## Loop over load", model_section(sweeps),
         "## Curves", plots_section(commit, sweeps),
-        "## UGF ratio, out of reach", ugf_ratio_section(results, spec),
+        *ugf_ratio_section(results, spec),
         "## Limits known today", limits_section(step, release, pending_items, pg_edge()),
         "## Layout", layout_section(),
     ]
+    readme = readme_with_results(readme, results, figures, source)
     DATASHEET.write_text("\n\n".join(sections) + "\n")
-    write_readme(results, figures, source)
+    README.write_text(readme)
 
 
 def results_paragraph():
     return ("Each figure is the worst over the row's conditions. The netlist column is read from the decks that "
             "the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with "
             "the other blocks as schematic, schematic means that it uses no drawn block, and model means the "
-            "Python loop model. signoff's own table says \"on the schematic\" for every row because its "
-            "configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the "
+            "Python loop model. The table that signoff writes says \"on the schematic\" for every row, because "
+            "the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the "
             "project's own rows and the drawn core's row.")
 
 
-def write_readme(results, figures, source):
-    text = README.read_text()
+def readme_with_results(text, results, figures, source):
     if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
         raise DatasheetError("README.md: the results markers are missing or repeated")
     head, rest = text.split(README_BEGIN)
@@ -869,7 +878,7 @@ def write_readme(results, figures, source):
         "Printed figures that no row holds, from the same run:",
         table(["Figure", "Value", "Where", "Bench", "Netlist"], figures),
     ]
-    README.write_text(head + README_BEGIN + "\n" + "\n\n".join(body) + "\n" + README_END + tail)
+    return head + README_BEGIN + "\n" + "\n\n".join(body) + "\n" + README_END + tail
 
 
 # COMMAND

@@ -1,4 +1,6 @@
+import hashlib
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
+from refusal import assert_refused  # noqa: E402
 from datasheet import (DatasheetError, bench_netlist, deck_netlist, number, place, read_pending,  # noqa: E402
                        read_spec_table, read_sweep, read_sweeps, read_values, results_of, worst)
 
@@ -188,3 +191,42 @@ def test_pending_splits_rows_from_items():
     assert rows == {"model_ugf_error": "the Python loop model and its bench are not built yet"}
     assert [name for name, _, _ in items] == ["model", "transient_assist"]
     assert items[0][2] == "Parts of the specification not built yet"
+
+
+# PRINTED FIGURES AND THE RUN
+
+def test_printed_extremes_name_their_folder():
+    assert datasheet.printed_extreme(SPEC / "loop", "q", min) == (0.787851, "tt_iload_0.0005")
+    assert datasheet.printed_extreme(SPEC / "loop", "q", max) == (0.853491, "ff_hot_iload_0.0005")
+    assert datasheet.printed_extreme(SPEC / "loop", "q", max, r"tt_.*") == (0.787851, "tt_iload_0.0005")
+
+
+def test_a_folder_that_printed_nothing_fails():
+    with pytest.raises(DatasheetError, match="no printed q"):
+        datasheet.printed_extreme(SPEC / "headroom", "q", max)
+
+
+def test_a_run_of_sources_in_no_commit_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"inputs": {"cells/ldo_core.spice": "' + "0" * 64 + '"}}')
+    with pytest.raises(DatasheetError, match="do not match"):
+        datasheet.source_commit(tmp_path / "report.json", depth=3)
+
+
+def test_a_report_without_inputs_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"inputs": {}}')
+    with pytest.raises(DatasheetError, match="no inputs"):
+        datasheet.source_commit(tmp_path / "report.json")
+
+
+def test_a_run_of_the_committed_sources_names_the_commit(tmp_path):
+    text = subprocess.run(["git", "show", "HEAD:cells/ldo_core.spice"], cwd=ROOT, capture_output=True, check=True).stdout
+    (tmp_path / "report.json").write_text('{"inputs": {"cells/ldo_core.spice": "%s"}}' % hashlib.sha256(text).hexdigest())
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout
+    assert datasheet.source_commit(tmp_path / "report.json")[0] == head.strip()
+
+
+def test_the_command_refuses_a_run_that_is_not_there(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/datasheet.py"), "write", "--run", str(tmp_path),
+                           "--no-model"], capture_output=True, text=True)
+    assert_refused(done)
+    assert "report.json" in done.stderr
