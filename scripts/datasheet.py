@@ -752,8 +752,9 @@ def ugf_ratio_section(results, spec):
         f"{number(result.worst[0])} times that of the comparison design without CN, whose Cm was searched to "
         f"{figures['cm_ref_pf']:.2f} pF for the same {figures['pm_deg']:.1f} deg of phase margin "
         f"({figures['ugf_ref_mhz']:.2f} MHz). The specification asks for {limit_text(result.limit, '')}. "
-        f"At equal Cm the ratio is {figures['ugf_ratio_equal_cm']:.2f}. Netlist: {result.netlist} "
-        "(the NCG side simulates the extracted core, the comparison core stays schematic).",
+        f"At equal Cm the ratio is {figures['ugf_ratio_equal_cm']:.2f}. Netlist: {result.netlist}"
+        + (" (the NCG side simulates the extracted core, the comparison core stays schematic)."
+           if result.netlist == "extracted and schematic" else "."),
         "",
         "With Cm from VOUT to n1 the loop crosses at the lower root of the inner pair, "
         "gm2 gm_pass / (C G_gate), which does not depend on the gate capacitance. NCG can only remove "
@@ -767,18 +768,23 @@ def ugf_ratio_section(results, spec):
     return ["## UGF ratio, out of reach", "\n".join(text)]
 
 
-def limits_section(step, release, pending_items, edge):
-    covered = {"transient_assist", "pg_vout_qualified"}
+def limits_section(step, release, pending_items, edge, results):
+    names = {name for name, _, _ in pending_items}
+    pg_late = any(result.row.name == "pg_after_regulation" and result.status == "met" for result in results)
+    inside = 1080 <= step[0] and release[0] <= 1320
     text = [
-        f"- The full load range in 50 ns leaves the 1.2 V domain's window of 1.08 to 1.32 V: VOUT falls to "
-        f"{step[0]:.0f} mV on the 0.5 to 5 mA step ({folder_place(step[1])}) and rises to {release[0]:.0f} mV "
-        f"on the release ({folder_place(release[1])}). Steps of 0.5 to 1 mA are held by the undershoot rows above. "
-        "A transient assist is not built yet.",
-        f"- PG is a timer. It rises {edge} cycles of CLK after the synchronised EN ({edge * 0.125:.3f} us at "
-        "8 MHz), whatever VOUT does, also with VIN absent. The wake rows hold VOUT within 2 % before that "
-        "edge at every corner, but PG qualified by VOUT is not built yet.",
+        f"- On the full load range in 50 ns VOUT falls to {step[0]:.0f} mV on the 0.5 to 5 mA step "
+        f"({folder_place(step[1])}) and rises to {release[0]:.0f} mV on the release ({folder_place(release[1])}), "
+        + ("inside" if inside else "outside") + " the 1.2 V domain's window of 1.08 to 1.32 V. Steps of 0.5 to 1 mA "
+        "are held by the undershoot rows above." + (" A transient assist is not built yet." * ("transient_assist" in names)),
     ]
-    rest = [[name, reason] for name, reason, _ in pending_items if name not in covered]
+    if "pg_vout_qualified" in names:
+        text.append(
+            f"- PG is a timer. It rises at count {edge} of CLK after EN (about {edge * 0.125:.1f} us at 8 MHz), "
+            "whatever VOUT does, also with VIN absent."
+            + (" The wake rows find VOUT within 2 % before that edge at every corner." * pg_late)
+            + " PG qualified by VOUT is not built yet.")
+    rest = [[name, reason] for name, reason, _ in pending_items if name not in ("transient_assist", "pg_vout_qualified")]
     if rest:
         text += ["", "The other open items of the project, as signoff/pending holds them:", "",
                  table(["Item", "State"], rest)]
@@ -849,7 +855,7 @@ def write(run, sweeps_folder):
         "## Loop over load", model_section(sweeps),
         "## Curves", plots_section(commit, sweeps),
         *ugf_ratio_section(results, spec),
-        "## Limits known today", limits_section(step, release, pending_items, pg_edge()),
+        "## Limits known today", limits_section(step, release, pending_items, pg_edge(), results),
         "## Layout", layout_section(),
     ]
     readme = readme_with_results(readme, results, figures, source)

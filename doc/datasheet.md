@@ -169,8 +169,8 @@ Recorded attempts (doc/attempts):
 
 ## Limits known today
 
-- The full load range in 50 ns leaves the 1.2 V domain's window of 1.08 to 1.32 V: VOUT falls to 981 mV on the 0.5 to 5 mA step (ff_hot, 1.62 V) and rises to 1456 mV on the release (ff_hot, 1.62 V). Steps of 0.5 to 1 mA are held by the undershoot rows above. A transient assist is not built yet.
-- PG is a timer. It rises 39 cycles of CLK after the synchronised EN (4.875 us at 8 MHz), whatever VOUT does, also with VIN absent. The wake rows hold VOUT within 2 % before that edge at every corner, but PG qualified by VOUT is not built yet.
+- On the full load range in 50 ns VOUT falls to 981 mV on the 0.5 to 5 mA step (ff_hot, 1.62 V) and rises to 1456 mV on the release (ff_hot, 1.62 V), outside the 1.2 V domain's window of 1.08 to 1.32 V. Steps of 0.5 to 1 mA are held by the undershoot rows above. A transient assist is not built yet.
+- PG is a timer. It rises at count 39 of CLK after EN (about 4.9 us at 8 MHz), whatever VOUT does, also with VIN absent. The wake rows find VOUT within 2 % before that edge at every corner. PG qualified by VOUT is not built yet.
 
 The other open items of the project, as signoff/pending holds them:
 
