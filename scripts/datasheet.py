@@ -388,6 +388,7 @@ def results_of(config_name, run, kind_of_own):
     table = read_spec_table(spec / "table.md")
     values = read_values(spec / "values.csv")
     rows = read_rows(CONFIGS[config_name], kind_of_own)
+    benches = {bench["name"]: bench for bench in tomllib.loads(CONFIGS[config_name].read_text()).get("bench", [])}
     by_about = {row.about.replace("|", r"\|"): row for row in rows}
     if len(by_about) != len(rows):
         raise DatasheetError(f"{CONFIGS[config_name]}: two rows share one description")
@@ -405,6 +406,8 @@ def results_of(config_name, run, kind_of_own):
             result.worst, result.count = worst(found, row.low, row.high), len(found)
             if row.bench == MODEL_BENCH:
                 result.netlist = "model"
+            elif benches.get(row.bench, {}).get("no_corners"):
+                result.netlist = "logic"
             else:
                 if row.bench not in netlists:
                     folder = spec / row.bench
@@ -866,8 +869,8 @@ def write(run, sweeps_folder):
 def results_paragraph():
     return ("Each figure is the worst over the row's conditions. The netlist column is read from the decks that "
             "the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with "
-            "the other blocks as schematic, schematic means that it uses no drawn block, and model means the "
-            "Python loop model. The table that signoff writes says \"on the schematic\" for every row, because "
+            "the other blocks as schematic, schematic means that it uses no drawn block, model means the "
+            "Python loop model, and logic a bench of the sequencer that simulates no corner. The table that signoff writes says \"on the schematic\" for every row, because "
             "the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the "
             "project's own rows and the drawn core's row.")
 

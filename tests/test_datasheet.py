@@ -50,6 +50,8 @@ def test_results_of_a_small_run(monkeypatch):
     assert results["model_ugf_error"].worst is None
     assert results["stage1_headroom"].netlist == "schematic"
     assert results["stage1_headroom"].row.kind == "project"
+    assert results["sequencer_bench"].netlist == "logic"
+    assert results["sequencer_bench"].worst == (0.0, "tt")
 
 
 def test_missing_table_fails(tmp_path):

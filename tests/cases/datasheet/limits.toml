@@ -19,3 +19,9 @@ about = "loop model's UGF against the transistors"
 figure = "model.ugf_err_pct"
 unit = "%"
 max = 15
+
+[[spec]]
+name = "sequencer_bench"
+about = "failed checks of the sequencer's bench"
+figure = "seq_bench.failures"
+max = 0

@@ -71,7 +71,7 @@ Each row is simulated at those of the corners below that it names, and over its 
 
 ## Results
 
-Each figure is the worst over the row's conditions. The netlist column is read from the decks that the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with the other blocks as schematic, schematic means that it uses no drawn block, and model means the Python loop model. The table that signoff writes says "on the schematic" for every row, because the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the project's own rows and the drawn core's row.
+Each figure is the worst over the row's conditions. The netlist column is read from the decks that the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with the other blocks as schematic, schematic means that it uses no drawn block, model means the Python loop model, and logic a bench of the sequencer that simulates no corner. The table that signoff writes says "on the schematic" for every row, because the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the project's own rows and the drawn core's row.
 
 | Row | Kind | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
