@@ -726,16 +726,46 @@ def printed_figures(spec):
     return lines, step, release
 
 
-def model_section(sweeps):
-    if sweeps is None:
-        return ("The model's sweeps were left out of this edition (`--no-model`), so no figure here comes "
-                "from the model.")
+def loop_section(spec, sweeps):
+    """UGF and phase margin over load on the transistors, both VIN, beside the model's where it is given."""
+    folders = {}
+    for folder in sorted((spec / "loop").iterdir()):
+        match = re.fullmatch(r"(\w+?)_iload_([0-9.]+)_vdd_([0-9.]+)", folder.name)
+        if match:
+            figures = printed(folder)
+            if "ugf_mhz" not in figures or "pm_deg" not in figures:
+                raise DatasheetError(f"{folder}: no printed ugf_mhz or pm_deg")
+            folders.setdefault((match[1], float(match[2]) * 1000), []).append(figures)
+    if not folders:
+        raise DatasheetError(f"{spec / 'loop'}: no run folder at a load and VIN")
+    model = {}
+    for corner in MODEL_CORNERS if sweeps else []:
+        for load_ma, ugf_khz, pm_deg in sweeps[("pm_over_load", corner, None)]:
+            model[(corner, round(load_ma, 6))] = (ugf_khz / 1000, pm_deg)
     lines = []
     for corner in MODEL_CORNERS:
-        for load_ma, ugf_khz, pm_deg in sweeps[("pm_over_load", corner, None)]:
-            lines.append([corner, f"{load_ma:g} mA", f"{ugf_khz / 1000:.2f} MHz", f"{pm_deg:.1f} deg"])
-    return ("Phase margin and UGF over load from the model's sweeps (model, not transistors):\n\n"
-            + table(["Corner", "Load", "UGF", "Phase margin"], lines))
+        for load in sorted(load for name, load in folders if name == corner):
+            runs = folders[(corner, load)]
+            ugf = [figures["ugf_mhz"] for figures in runs]
+            spread = f"{min(ugf):.2f} to {max(ugf):.2f}" if f"{min(ugf):.2f}" != f"{max(ugf):.2f}" else f"{ugf[0]:.2f}"
+            line = [corner, f"{load:g} mA", f"{spread} MHz",
+                    f"{min(figures['pm_deg'] for figures in runs):.1f} deg"]
+            if sweeps:
+                if (corner, round(load, 6)) not in model:
+                    raise DatasheetError(f"pm_over_load_{corner}.csv: no line at {load:g} mA")
+                ugf_model, pm_model = model[(corner, round(load, 6))]
+                line += [f"{ugf_model:.2f} MHz", f"{pm_model:.1f} deg"]
+            lines.append(line)
+    header = ["Corner", "Load", "UGF, both VIN", "Lower phase margin"]
+    if sweeps:
+        header += ["UGF, model", "Phase margin, model"]
+    text = (f"The loop bench's UGF and phase margin over load by Tian's method at VOUT ({bench_netlist(spec / 'loop')}), "
+            "at both ends of VIN, with the NCC input released.")
+    if sweeps:
+        text += " The model's columns come from its pm_over_load sweep at each corner."
+    else:
+        text += " The model's sweeps were left out of this edition (`--no-model`), so no figure here comes from it."
+    return text + "\n\n" + table(header, lines)
 
 
 def ugf_ratio_section(results, spec):
@@ -855,7 +885,7 @@ def write(run, sweeps_folder):
         *(["Rows that are not met, as signoff/pending holds them:", "\n".join(open_rows)] if open_rows else []),
         "Figures that the benches print and no row holds, from the same run:",
         table(["Figure", "Value", "Where", "Bench", "Netlist"], figures),
-        "## Loop over load", model_section(sweeps),
+        "## Loop over load", loop_section(spec, sweeps),
         "## Curves", plots_section(commit, sweeps),
         *ugf_ratio_section(results, spec),
         "## Limits known today", limits_section(step, release, pending_items, pg_edge(), results),

@@ -23,8 +23,8 @@ PSRR = ["freq_hz", "psrr_db"]
 
 def test_worst_phase_margin_and_its_corner_in_both_orders(tmp_path):
     values = read_values(SPEC / "values.csv")["phase_margin"]
-    assert worst(values, 50, None) == (56.6361, "ff_hot iload=0.0005")
-    assert worst(values[::-1], 50, None) == (56.6361, "ff_hot iload=0.0005")
+    assert worst(values, 50, None) == (56.6361, "ff_hot iload=0.0005 vdd=1.98")
+    assert worst(values[::-1], 50, None) == (56.6361, "ff_hot iload=0.0005 vdd=1.98")
 
 
 def test_worst_of_a_window_is_the_value_nearest_a_bound():
@@ -43,7 +43,7 @@ def test_an_upper_limit_picks_the_largest():
 def test_results_of_a_small_run(monkeypatch):
     monkeypatch.setitem(datasheet.CONFIGS, "ldo", CASES / "config.toml")
     results = {result.row.name: result for result in results_of("ldo", CASES / "run", "project")}
-    assert results["phase_margin"].worst == (56.6361, "ff_hot iload=0.0005")
+    assert results["phase_margin"].worst == (56.6361, "ff_hot iload=0.0005 vdd=1.98")
     assert results["phase_margin"].netlist == "extracted"
     assert results["phase_margin"].status == "met"
     assert results["model_ugf_error"].status == "not measured"
@@ -198,9 +198,15 @@ def test_pending_splits_rows_from_items():
 # PRINTED FIGURES AND THE RUN
 
 def test_printed_extremes_name_their_folder():
-    assert datasheet.printed_extreme(SPEC / "loop", "q", min) == (0.787851, "tt_iload_0.0005")
-    assert datasheet.printed_extreme(SPEC / "loop", "q", max) == (0.853491, "ff_hot_iload_0.0005")
-    assert datasheet.printed_extreme(SPEC / "loop", "q", max, r"tt_.*") == (0.787851, "tt_iload_0.0005")
+    assert datasheet.printed_extreme(SPEC / "loop", "q", min) == (0.787851, "tt_iload_0.0005_vdd_1.62")
+    assert datasheet.printed_extreme(SPEC / "loop", "q", max) == (0.853491, "ff_hot_iload_0.0005_vdd_1.98")
+    assert datasheet.printed_extreme(SPEC / "loop", "q", min, r"tt_.*_1\.98") == (0.80, "tt_iload_0.0005_vdd_1.98")
+
+
+def test_loop_over_load_keeps_the_lower_margin_of_both_vin():
+    text = datasheet.loop_section(SPEC, None)
+    assert "| tt | 0.5 mA | 1.59 to 1.65 MHz | 55.0 deg |" in text
+    assert "| ff_hot | 0.5 mA | 1.70 MHz | 56.6 deg |" in text
 
 
 def test_a_folder_that_printed_nothing_fails():

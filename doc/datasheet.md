@@ -132,7 +132,22 @@ Figures that the benches print and no row holds, from the same run:
 
 ## Loop over load
 
-The model's sweeps were left out of this edition (`--no-model`), so no figure here comes from the model.
+The loop bench's UGF and phase margin over load by Tian's method at VOUT (extracted), at both ends of VIN, with the NCC input released. The model's sweeps were left out of this edition (`--no-model`), so no figure here comes from it.
+
+| Corner | Load | UGF, both VIN | Lower phase margin |
+|---|---|---|---|
+| tt | 0.5 mA | 1.59 to 1.65 MHz | 59.8 deg |
+| tt | 1 mA | 1.94 to 2.03 MHz | 64.6 deg |
+| tt | 2.5 mA | 2.62 to 2.85 MHz | 68.9 deg |
+| tt | 5 mA | 3.16 to 3.78 MHz | 71.5 deg |
+| ss_cold | 0.5 mA | 1.63 to 1.68 MHz | 61.5 deg |
+| ss_cold | 1 mA | 2.01 to 2.10 MHz | 66.2 deg |
+| ss_cold | 2.5 mA | 2.77 to 3.02 MHz | 69.7 deg |
+| ss_cold | 5 mA | 3.36 to 4.03 MHz | 71.6 deg |
+| ff_hot | 0.5 mA | 1.57 to 1.63 MHz | 56.6 deg |
+| ff_hot | 1 mA | 1.87 to 1.96 MHz | 62.2 deg |
+| ff_hot | 2.5 mA | 2.45 to 2.67 MHz | 67.6 deg |
+| ff_hot | 5 mA | 2.89 to 3.48 MHz | 71.0 deg |
 
 ## Curves
 
