@@ -738,10 +738,6 @@ def loop_section(spec, sweeps):
             folders.setdefault((match[1], float(match[2]) * 1000), []).append(figures)
     if not folders:
         raise DatasheetError(f"{spec / 'loop'}: no run folder at a load and VIN")
-    model = {}
-    for corner in MODEL_CORNERS if sweeps else []:
-        for load_ma, ugf_khz, pm_deg in sweeps[("pm_over_load", corner, None)]:
-            model[(corner, round(load_ma, 6))] = (ugf_khz / 1000, pm_deg)
     lines = []
     for corner in MODEL_CORNERS:
         for load in sorted(load for name, load in folders if name == corner):
@@ -750,22 +746,17 @@ def loop_section(spec, sweeps):
             spread = f"{min(ugf):.2f} to {max(ugf):.2f}" if f"{min(ugf):.2f}" != f"{max(ugf):.2f}" else f"{ugf[0]:.2f}"
             line = [corner, f"{load:g} mA", f"{spread} MHz",
                     f"{min(figures['pm_deg'] for figures in runs):.1f} deg"]
-            if sweeps:
-                if (corner, round(load, 6)) not in model:
-                    raise DatasheetError(f"pm_over_load_{corner}.csv: no line at {load:g} mA")
-                ugf_model, pm_model = model[(corner, round(load, 6))]
-                line += [f"{ugf_model:.2f} MHz", f"{pm_model:.1f} deg"]
             lines.append(line)
-    header = ["Corner", "Load", "UGF, both VIN", "Lower phase margin"]
-    if sweeps:
-        header += ["UGF, model", "Phase margin, model"]
-    text = (f"The loop bench's UGF and phase margin over load by Tian's method at VOUT ({bench_netlist(spec / 'loop')}), "
+    netlist = bench_netlist(spec / "loop")
+    text = (f"The loop bench's UGF and phase margin over load by Tian's method at VOUT ({netlist}), "
             "at both ends of VIN, with the NCC input released.")
-    if sweeps:
-        text += " The model's columns come from its pm_over_load sweep at each corner."
-    else:
-        text += " The model's sweeps were left out of this edition (`--no-model`), so no figure here comes from it."
-    return text + "\n\n" + table(header, lines)
+    text += "\n\n" + table(["Corner", "Load", "UGF, both VIN", "Lower phase margin"], lines) + "\n\n"
+    if sweeps is None:
+        return text + "The model's sweeps were left out of this edition (`--no-model`), so no figure here is the model's."
+    model = [[corner, f"{load_ma:g} mA", f"{ugf_khz / 1000:.2f} MHz", f"{pm_deg:.1f} deg"]
+             for corner in MODEL_CORNERS for load_ma, ugf_khz, pm_deg in sweeps[("pm_over_load", corner, None)]]
+    header = ["Corner", "Load", "UGF", "Phase margin"]
+    return text + "The model's sweep of the same over load (model):\n\n" + table(header, model)
 
 
 def ugf_ratio_section(results, spec):
@@ -809,7 +800,8 @@ def limits_section(step, release, pending_items, edge, results):
         f"- On the full load range in 50 ns VOUT falls to {step[0]:.0f} mV on the 0.5 to 5 mA step "
         f"({folder_place(step[1])}) and rises to {release[0]:.0f} mV on the release ({folder_place(release[1])}), "
         + ("inside" if inside else "outside") + " the 1.2 V domain's window of 1.08 to 1.32 V. Steps of 0.5 to 1 mA "
-        "are held by the undershoot rows above." + (" A transient assist is not built yet." * ("transient_assist" in names)),
+        "are held by the undershoot rows above."
+        + (" A transient assist is not built yet." * ("transient_assist" in names)),
     ]
     if "pg_vout_qualified" in names:
         text.append(
@@ -817,7 +809,8 @@ def limits_section(step, release, pending_items, edge, results):
             "whatever VOUT does, also with VIN absent."
             + (" The wake rows find VOUT within 2 % before that edge at every corner." * pg_late)
             + " PG qualified by VOUT is not built yet.")
-    rest = [[name, reason] for name, reason, _ in pending_items if name not in ("transient_assist", "pg_vout_qualified")]
+    covered = ("transient_assist", "pg_vout_qualified")
+    rest = [[name, reason] for name, reason, _ in pending_items if name not in covered]
     if rest:
         text += ["", "The other open items of the project, as signoff/pending holds them:", "",
                  table(["Item", "State"], rest)]
@@ -858,7 +851,8 @@ def write(run, sweeps_folder):
     intro = re.search(r"^# .*?\n(.*?)(?=^## )", readme, re.M | re.S)
     if not intro:
         raise DatasheetError("README.md: no text before its first section")
-    intro = "\n\n".join(part.strip() for part in intro[1].split("\n\n") if part.strip() and "doc/datasheet.md" not in part)
+    intro = "\n\n".join(part.strip() for part in intro[1].split("\n\n")
+                          if part.strip() and "doc/datasheet.md" not in part)
     corners = [[corner["name"], corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
                 f"{corner['vdd']} V", f"{corner['temp']} C", f"{corner['params']['vcore']} V"]
                for corner in corners_of(CONFIGS["ldo"])]
@@ -900,7 +894,8 @@ def results_paragraph():
     return ("Each figure is the worst over the row's conditions. The netlist column is read from the decks that "
             "the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with "
             "the other blocks as schematic, schematic means that it uses no drawn block, model means the "
-            "Python loop model, and logic a bench of the sequencer that simulates no corner. The table that signoff writes says \"on the schematic\" for every row, because "
+            "Python loop model, and logic a bench of the sequencer that simulates no corner. The table that "
+            "signoff writes says \"on the schematic\" for every row, because "
             "the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the "
             "project's own rows and the drawn core's row.")
 

@@ -227,8 +227,10 @@ def test_a_report_without_inputs_fails(tmp_path):
 
 
 def test_a_run_of_the_committed_sources_names_the_commit(tmp_path):
-    text = subprocess.run(["git", "show", "HEAD:cells/ldo_core.spice"], cwd=ROOT, capture_output=True, check=True).stdout
-    (tmp_path / "report.json").write_text('{"inputs": {"cells/ldo_core.spice": "%s"}}' % hashlib.sha256(text).hexdigest())
+    text = subprocess.run(["git", "show", "HEAD:cells/ldo_core.spice"], cwd=ROOT, capture_output=True,
+                          check=True).stdout
+    digest = hashlib.sha256(text).hexdigest()
+    (tmp_path / "report.json").write_text('{"inputs": {"cells/ldo_core.spice": "%s"}}' % digest)
     head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout
     assert datasheet.source_commit(tmp_path / "report.json")[0] == head.strip()
 

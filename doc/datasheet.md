@@ -132,7 +132,7 @@ Figures that the benches print and no row holds, from the same run:
 
 ## Loop over load
 
-The loop bench's UGF and phase margin over load by Tian's method at VOUT (extracted), at both ends of VIN, with the NCC input released. The model's sweeps were left out of this edition (`--no-model`), so no figure here comes from it.
+The loop bench's UGF and phase margin over load by Tian's method at VOUT (extracted), at both ends of VIN, with the NCC input released.
 
 | Corner | Load | UGF, both VIN | Lower phase margin |
 |---|---|---|---|
@@ -148,6 +148,8 @@ The loop bench's UGF and phase margin over load by Tian's method at VOUT (extrac
 | ff_hot | 1 mA | 1.87 to 1.96 MHz | 62.2 deg |
 | ff_hot | 2.5 mA | 2.45 to 2.67 MHz | 67.6 deg |
 | ff_hot | 5 mA | 2.89 to 3.48 MHz | 71.0 deg |
+
+The model's sweeps were left out of this edition (`--no-model`), so no figure here is the model's.
 
 ## Curves
 
