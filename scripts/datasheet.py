@@ -752,7 +752,7 @@ def loop_section(spec, sweeps):
             "at both ends of VIN, with the NCC input released.")
     text += "\n\n" + table(["Corner", "Load", "UGF, both VIN", "Lower phase margin"], lines) + "\n\n"
     if sweeps is None:
-        return text + "The model's sweeps were left out of this edition (`--no-model`), so no figure here is the model's."
+        return text + "The model's sweeps were left out of this edition (`--no-model`)."
     model = [[corner, f"{load_ma:g} mA", f"{ugf_khz / 1000:.2f} MHz", f"{pm_deg:.1f} deg"]
              for corner in MODEL_CORNERS for load_ma, ugf_khz, pm_deg in sweeps[("pm_over_load", corner, None)]]
     header = ["Corner", "Load", "UGF", "Phase margin"]

@@ -149,7 +149,7 @@ The loop bench's UGF and phase margin over load by Tian's method at VOUT (extrac
 | ff_hot | 2.5 mA | 2.45 to 2.67 MHz | 67.6 deg |
 | ff_hot | 5 mA | 2.89 to 3.48 MHz | 71.0 deg |
 
-The model's sweeps were left out of this edition (`--no-model`), so no figure here is the model's.
+The model's sweeps were left out of this edition (`--no-model`).
 
 ## Curves
 
