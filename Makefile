@@ -8,15 +8,23 @@ include mk/seq.mk
 include mk/gmid.mk
 include mk/layout.mk
 
-.PHONY: all whole check test signoff sizing crossings clean
+.PHONY: all whole check test signoff model model-sweeps crossings clean
 
 all: seq gmid layout whole
 
 whole: seq layout
 	$(SIGNOFF) sim signoff/ldo.toml whole --corner tt -j $(JOBS)
 
-sizing: gmid
-	$(PYTHON) scripts/sizing.py
+# Loop model at every corner, 0.5 and 5 mA: pole table, comparison Cm and the UGF ratio's bound
+MODEL_JOBS ?= 3
+model: seq layout
+	$(SIGNOFF) sim signoff/ldo.toml model -j $(MODEL_JOBS) --out build/model/bench
+	$(PYTHON) model/ldo_model.py build/model/bench/spec/model/*/model_params.json
+
+# Outside CI: the model over load at every corner, its noise and supply rejection, into doc/model_sweeps.rst
+model-sweeps: seq layout
+	$(PYTHON) model/sweeps.py --jobs $(MODEL_JOBS)
+	$(PYTHON) model/record.py build/model/sweeps doc/model_sweeps.rst
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: seq

@@ -4,10 +4,11 @@ Design notes
 Each entry is a design failure met on the way, with its cause and fix. Figures are from the
 schematic (hand-written SPICE with junction areas, and cparasitic wire loads outside the drawn
 core), run with ``signoff sim signoff/ldo.toml BENCH --schematic`` at the corner named, unless
-they are marked as extracted or as the full ``signoff run``. Figures marked "model" come from
-``scripts/sizing.py``. The sections up to "Sequencer timing" are those of the first cut; the
-second pass (stage 1 re-biased, the pair set flat, the NCC and the bias mended) follows, and the
-drawn core comes last.
+they are marked as extracted or as the full ``signoff run``. Figures marked "model" before the
+section "Loop model" come from the first cut's nodal model on the gm/ID tables (then
+``scripts/sizing.py``); that section describes the model that replaced it. The sections up to
+"Sequencer timing" are those of the first cut; the second pass (stage 1 re-biased, the pair set
+flat, the NCC and the bias mended) follows, then the drawn core and the loop model.
 
 Loop
 ----
@@ -205,8 +206,8 @@ Loop, second pass
   the old bracket (7.8 pF), and the search had stopped there. The bracket is now 0.87 to 21.6 pF,
   and a match at either end fails the bench.
 - **UGF ratio.** The ratio is 1.03 (attempt 4, recorded with the other three). Its bound with full
-  cancellation is 1/sin^2(PM), 1.25 at the 63 deg of the near-flat pair (``make sizing`` gives
-  1.27 at the model's 62.5 deg). Reaching 1.3 needs PM below 61.3 deg, a pair damped less than
+  cancellation is 1/sin^2(PM), 1.25 at the 63 deg of the near-flat pair (the gm/ID-table model
+  gave 1.27 at its 62.5 deg). Reaching 1.3 needs PM below 61.3 deg, a pair damped less than
   flat. The measured ratio sits far below the bound because the NCC's lag leaves room for only
   0.1 pF of CN, which cancels about a fifth of the gate capacitance.
 
@@ -404,3 +405,114 @@ of wiring. The ss_cold and ff_hot corners of the loop, and load_step and ncg_gai
 corner, have not been run on this extraction. The NCC gain figures of the layout are those of
 ``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 1.98, 1.89 and 2.05, against
 2.04, 1.97 and 2.12 on the schematic).
+
+Loop model
+----------
+
+The loop model (``model/ldo_model.py``) is a nodal matrix G + sC over n1, the gate, the pass
+drain, VOUT, VFB and the NCC output, with one more node for each pole of a block's lag. Stage 1
+is a transconductance from VFB into n1 with its output conductance and capacitance, stage 2 one
+from n1 into the gate, and the pass device one from the gate into its drain with Cgd. The NCC is
+a transconductance from the gate into its output node, whose admittance is that of its triode
+load, and CN joins that node to the gate. Cm, the 1 nF load, the divider with C_ff and the
+extracted wiring between these nodes complete it. The loop gain is found by Tian's method at the
+same cut as the loop bench (between the pass drain and VOUT), from the same two probe runs solved
+on the matrix.
+
+Every parameter comes from the model bench (``model/bench.py``, the command bench ``model``),
+which runs at each corner and load:
+
+- loop.sp under the run's netlist (ldo_core extracted), with the operating point of the loop's
+  nodes printed and a .noise of VOUT added, for the transistor figures;
+- a deck of ldo_ea, ldo_ncc, ldo_pass and ldo_bias as schematic, with the extraction's wiring
+  capacitors placed on their inner nets, in which n1, the gate, VOUT and VFB are held by sources
+  at the loop's operating point. Driving one held node at a time in .ac gives every stage's
+  admittances from the currents into the others, and the NCC's open output gives K and its
+  output impedance. Cm, CN and the divider sit on nodes of their own in the same deck;
+- two .noise runs of that deck, for the EA's input-referred noise and for stage 2's noise current
+  into the held gate.
+
+Lags are fitted to the measured admittances: two poles and a zero for stage 1 from 0.1 to
+10 MHz, a pole and a zero for stage 2 and for the NCC (above 0.5 MHz, clear of its input
+coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz.
+
+Figures from ``signoff sim signoff/ldo.toml model -j 3`` (extracted core, each corner at its own
+VIN):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - UGF, MHz, model / transistors
+     - PM, deg, model / transistors
+     - Q, model / transistors
+     - Noise, uVrms, model / transistors
+   * - tt, 0.5 mA
+     - 1.647 / 1.634
+     - 58.6 / 59.6
+     - 0.83 / 0.80
+     - 136.7 / 136.0
+   * - tt, 5 mA
+     - 3.666 / 3.596
+     - 72.6 / 73.3
+     - 0.61 / 0.59
+     - 114.4 / 114.3
+   * - ss_cold, 0.5 mA
+     - 1.639 / 1.629
+     - 60.8 / 61.5
+     - 0.79 / 0.77
+     - 120.9 / 120.4
+   * - ss_cold, 5 mA
+     - 3.428 / 3.361
+     - 79.1 / 79.8
+     - 0.53 / 0.52
+     - 98.0 / 97.9
+   * - ff_hot, 0.5 mA
+     - 1.639 / 1.626
+     - 55.4 / 56.6
+     - 0.88 / 0.85
+     - 155.9 / 155.2
+   * - ff_hot, 5 mA
+     - 3.545 / 3.483
+     - 70.3 / 71.0
+     - 0.64 / 0.61
+     - 131.7 / 131.6
+
+The UGF error (model_ugf_error) is 0.6 to 2.0 %, against 15 %. The DC loop gain agrees within
+0.13 dB and VOUT within 0.01 mV. The model is high by 0.6 to 2.0 % in UGF, more so at 5 mA, and
+low by 0.7 to 1.2 deg in phase margin. The fitted lags carry that difference: the same block data used as
+measured admittances at every frequency, instead of fitted lags, gave 1.636 against 1.634 MHz and
+59.3 against 59.6 deg at tt and 0.5 mA (a one-off script on the bench's files, not kept). The
+model's supply rejection has no transistor counterpart in the bench. doc/model_sweeps.rst holds
+the model over load, its noise and its supply rejection (``make model-sweeps``).
+
+The model's K row (model_ncc_gain) holds the NCC's gain at 1 MHz, from ldo_ncc's own .ac in the
+block deck, between 1.6 and 2.4, the window of the drawn core's ncc_gain row. K - 1 sets the
+negative part of CN, so 1.6 keeps at least 0.6 of the cancellation designed at K = 2, and 2.4
+raises the NCC's local loop by 1.6 dB over K = 2 against its 17.4 dB of margin. It reads 1.91 to
+2.06. The planted fault ncc_triode_halved draws the NCC's triode load at twice the width of its
+replica; K then reads 0.87 to 0.92 at every corner and both loads (``signoff run
+signoff/ldo.toml --only =spec --items=model_ncc_gain`` on a patched copy, old layout). The row
+reads the schematic ldo_ncc of the block deck, so the fault needs no layout build.
+
+- **The NCC's sign.** The first run gave 50.6 deg against 59.6 deg at tt and 0.5 mA. The bench
+  stored the NCC's transconductance with the wrong sign, so the model's NCC inverted and CN
+  loaded the gate as three times CN instead of cancelling. With the sign mended the margin was
+  53.7 deg. A test now checks that the NCC's stored form gives back its measured K.
+- **One lag per stage.** With one pole and one zero fitted from 0.1 to 30 MHz, stage 1's pole
+  landed at 78 MHz, although stage 1 lags by 21 deg at 1 MHz and 40 deg at 2 MHz. Its response
+  needs two poles (3.6 and 12.9 MHz at tt, 0.5 mA), which we take to be the folded cascodes'
+  and the mirror's. The gate capacitance had also been read at 100 kHz, where the NCC input's
+  coupling capacitor still adds to it (1.11 pF, against 0.96 pF at 1 MHz and above). Together
+  they left the UGF 4.9 % high and the margin 5.9 deg low. Two poles for stage 1, a fit band up
+  to 10 MHz and capacitances read at 1 MHz gave 0.9 % and 1.0 deg.
+- **Noise of stage 2.** The EA's input noise and the divider alone gave 103 uVrms against
+  136 uVrms (tt, 0.5 mA). Stage 2's current noise into the gate (its sinks, the pull-up and the
+  replica) adds 86 uVrms at the output on its own, so the bench now runs a second .noise with
+  the gate held. The model then gives 136.7 against 136.0 uVrms. Replacing the ideal bias
+  sources of the block deck by ldo_bias itself changed the EA's noise by 0.01 %; it stays in for
+  the supply path, and the bench refuses a bias that settles more than 10 mV away from the loop's.
+- **.noise in the loop deck.** The .noise added to the loop deck stopped with "Too many
+  iterations without convergence" while VREFS had no AC magnitude; with its AC magnitude set to
+  1 before the analysis, it runs. ngspice also numbers noise plots on from earlier analyses, so
+  the deck reads the integrated noise from the current plot rather than from noise2.

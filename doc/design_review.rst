@@ -77,8 +77,11 @@ Findings of the first review
        when the loop is broken at the feedback gate.
      - medium
      - Feed-forward MIM across the upper leg; loop gain by Tian's method at VOUT.
-     - loop (Tian's method at the pass drain, tap load kept), against the pole table of
-       scripts/sizing.py: 2.0 against 2.13 MHz and 58 against 61 deg at tt, 0.5 mA.
+     - loop (Tian's method at the pass drain, tap load kept), against the pole table of the
+       first cut's gm/ID-table model: 2.0 against 2.13 MHz and 58 against 61 deg at tt, 0.5 mA.
+       The model bench now holds the loop model, which includes the tap's load and C_ff, to the
+       transistors: 1.65 against 1.63 MHz and 58.6 against 59.6 deg (tt, 0.5 mA, extracted core,
+       ``signoff sim signoff/ldo.toml model``).
    * - DR8
      - The soft minimum of VREF and the ramp left VFB low, and the ramp is slower at ss_cold, so
        PG on a fixed count rose while VOUT was still low.
@@ -276,7 +279,8 @@ last column are from the full run of the second pass (extracted core) unless mar
      - The first cut's loop is kept, the pair is set flat at 0.5 mA (Q 0.72 on the schematic),
        and each attempt is recorded.
      - ncg_gain prints the ratio (0.964), the comparison Cm (4.12 pF against 4.71 pF) and the
-       ratio at equal Cm (0.961); ``make sizing`` prints the bound (1.27 at the model's 62.5 deg);
+       ratio at equal Cm (0.961); ``make model`` prints the bound (1.37 at the model's 58.6 deg at
+       tt and 0.5 mA on the extracted core; the first cut's gm/ID-table model gave 1.27 at 62.5 deg);
        doc/attempts holds four attempts. The NCG side is the extracted core and the comparison
        core is schematic, which costs the ratio about 0.07 (1.03 with both schematic). Out of
        reach, listed.
@@ -341,7 +345,10 @@ last column are from the full run of the second pass (extracted core) unless mar
      - The model fault halved the load's resistance but was said to double K.
      - low
      - The fault halves the resistance, K falls to about 1, and a model figure holds K.
-     - Comes with the model; listed (fault_ncc_triode_halved).
+     - The model's K row, model_ncc_gain (1.6 to 2.4), and its [[fault]]
+       ncc_triode_halved: K reads 0.87 to 0.92 with the fault at every corner and both loads
+       (``signoff run signoff/ldo.toml --only =spec --items=model_ncc_gain`` on a patched copy)
+       against 1.91 to 2.06 without it.
 
 Review of the second pass
 -------------------------

@@ -11,14 +11,16 @@ class MeasurementError(Exception):
 
 # WRDATA FILES
 
-def read_wrdata(path, vectors):
+def read_wrdata(path, vectors, real=False):
     """Frequencies and complex vectors of one .ac run written by ngspice's wrdata.
 
     Every complex vector takes three columns (frequency, real, imaginary), so a file
-    of n vectors has 3n numbers on each line. A header, a column count other than 3n,
-    a word, NaN or infinity, disagreeing frequency columns or a sweep that is not
-    strictly rising all raise MeasurementError.
+    of n vectors has 3n numbers on each line; with real set, as for a noise spectrum,
+    every vector takes two (frequency, value). A header, another column count, a word,
+    NaN or infinity, disagreeing frequency columns or a sweep that is not strictly
+    rising all raise MeasurementError.
     """
+    width = 2 if real else 3
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file missing")
@@ -32,16 +34,16 @@ def read_wrdata(path, vectors):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 * vectors:
+        if len(fields) != width * vectors:
             raise MeasurementError(
-                f"{path}:{number}: {len(fields)} columns, expected {3 * vectors}")
+                f"{path}:{number}: {len(fields)} columns, expected {width * vectors}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        if any(values[3 * k] != values[0] for k in range(1, vectors)):
+        if any(values[width * k] != values[0] for k in range(1, vectors)):
             raise MeasurementError(f"{path}:{number}: frequency columns disagree")
         rows.append(values)
 
@@ -51,6 +53,8 @@ def read_wrdata(path, vectors):
     freq = table[:, 0]
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasurementError(f"{path}: frequencies are not positive and strictly rising")
+    if real:
+        return freq, [table[:, 2 * k + 1] for k in range(vectors)]
     return freq, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(vectors)]
 
 

@@ -20,11 +20,14 @@ LOOP_DECK = ROOT / "benches/loop.sp"
 PROBED = ROOT / "benches/ldo_probed.spice"
 C_LOAD = 1e-9  # the benches' domain capacitance
 PARAMS_FILE = "model_params.json"
+BIAS_TOLERANCE_V = 0.01  # ldo_bias in the block deck against the loop's
 
 # READ AT
 LOW_HZ = 100.0  # conductances and transconductances
 CAP_HZ = 1e6  # capacitances, near the crossing, where the NCC input's coupling has settled
 NCC_HZ = 1e6  # NCC output admittance and K
+PSRR_READ_HZ = (1e3, 1e6)
+PSRR_NAMES = ("1khz", "1mhz")
 LAGS = {  # band, poles, zeros
     "stage1": ((100e3, 10e6), 2, 1),  # cascode and mirror poles
     "stage2": ((100e3, 30e6), 1, 1),
@@ -166,33 +169,6 @@ def echoed(stdout, names):
     return values
 
 
-def read_real(path):
-    """Frequency and one real vector from wrdata (two columns a line)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected 2")
-        try:
-            row = [float(value) for value in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two points")
-    table = np.array(rows)
-    if table[0, 0] <= 0 or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: frequencies are not positive and strictly rising")
-    return table[:, 0], table[:, 1]
-
-
 # TRANSISTOR LOOP
 # loop.sp under the run's netlist, with the operating point's nodes echoed and a .noise added.
 
@@ -213,9 +189,12 @@ def loop_deck(header, netlist, is_extracted):
     operating = []
     for name, node in probe_names(is_extracted).items():
         operating += [f"let op_{name} = v({node})", f'echo "op_{name} = $&op_{name}"']
+    # .noise stops without converging unless its input source has an AC magnitude
     noise = ["reset", "alter itian acmag=0", "alter vrefs acmag=1", "noise v(vout) vrefs dec 20 10 1meg",
              "let noise_uvrms = onoise_total * 1e6", 'echo "noise_uvrms = $&noise_uvrms"']
-    body = body[:anchor[0] + 1] + operating + body[anchor[0] + 1:closing[0]] + noise + body[closing[0]:]
+    supply = ["reset", "alter itian acmag=0", "alter vrefs acmag=0", "alter vin acmag=1",
+              f"ac dec 10 {PSRR_READ_HZ[0]:g} {PSRR_READ_HZ[-1]:g}", "wrdata psrr.txt v(vout)"]
+    body = body[:anchor[0] + 1] + operating + body[anchor[0] + 1:closing[0]] + noise + supply + body[closing[0]:]
     head = ["* model bench: transistor loop", f".include {header}", f".include {netlist}",
             f".include {PROBED}", ".param ncg=1"]
     return "\n".join(head + body + [".end", ""])
@@ -226,6 +205,9 @@ def transistor_loop(folder, header, netlist, is_extracted):
     names = ["vout_mv", "noise_uvrms"] + [f"op_{name}" for name in probe_names(is_extracted)]
     values = echoed(stdout, names)
     result = tian.measure(folder)
+    freq, (vout,) = read_wrdata(Path(folder) / "psrr.txt", 1)
+    values.update({f"psrr_{name}_db": -20 * np.log10(abs(at(freq, vout, target)))
+                   for name, target in zip(PSRR_NAMES, PSRR_READ_HZ)})
     return values, result
 
 
@@ -256,8 +238,8 @@ def block_deck(header, netlist, vdd, op, mims, capacitors):
         "",
         "* SUPPLY AND BIAS",
         f"VIN vin 0 dc {volts(vdd)} ac 0",
-        f"VBP vin vbp dc {volts(vdd - op['vbp'])}",
-        f"VBN vbn 0 dc {volts(op['vbn'])}",
+        "XBIAS vin 0 vin 0 vbp vbn ldo_bias",
+        f".nodeset v(vbp)={volts(op['vbp'])} v(vbn)={volts(op['vbn'])}",
         f"VRAMP vin vramp dc {volts(vdd - op['vramp'])}",
         f"VREF vref 0 dc {volts(op['vref'])}",
         "",
@@ -285,16 +267,16 @@ def block_deck(header, netlist, vdd, op, mims, capacitors):
         "VCN cn 0 dc 0 ac 1",
         f"XCN cn 0 cap_cmim w={mims['cn'][0]:.4g}u l={mims['cn'][1]:.4g}u",
         "",
-        "* EA NOISE",
-        "* The current into the held n1, as a voltage, so that .noise refers it to VFB.",
-        "HSENSE sense 0 VN1 1",
+        "* NOISE",
+        "* The currents into the held n1 and gate, as voltages, so that .noise can read them.",
+        "HN1 n1_noise 0 VN1 1",
+        "HGATE gate_noise 0 VGATE 1",
         "",
         "* WIRING OF THE DRAWN CORE",
     ]
     lines += [f"CW{index} {a} {b} {farad:.6g}" for index, (a, b, farad) in enumerate(capacitors)]
     lines += ["", ".control", "op",
-              "let ncout_v = v(ncout)", 'echo "ncout_v = $&ncout_v"',
-              "let i_n1_op = i(vn1)", 'echo "i_n1_op = $&i_n1_op"',
+              "let vbp_v = v(vbp)", 'echo "vbp_v = $&vbp_v"', "let vbn_v = v(vbn)", 'echo "vbn_v = $&vbn_v"',
               f"alter vfb dc = {volts(op['vref'])}", "op",
               "let i_n1_ref = i(vn1)", 'echo "i_n1_ref = $&i_n1_ref"',
               f"alter vfb dc = {volts(op['vfb'])}"]
@@ -302,8 +284,10 @@ def block_deck(header, netlist, vdd, op, mims, capacitors):
         lines += [f"alter {source} acmag=1" for source in sources]
         lines += ["ac dec 20 100 100meg", f"wrdata ac_{run}.txt {' '.join(VECTORS)}"]
         lines += [f"alter {source} acmag=0" for source in sources]
-    lines += ["alter vfb acmag=1", "noise v(sense) vfb dec 10 10 1meg", "setplot previous", "wrdata noise_ea.txt inoise_spectrum",
-              ".endc", ".end", ""]
+    lines += ["alter vfb acmag=1", "noise v(n1_noise) vfb dec 10 10 1meg", "setplot previous",
+              "wrdata noise_ea.txt inoise_spectrum", "alter vfb acmag=0",
+              "alter vgate acmag=1", "noise v(gate_noise) vgate dec 10 10 1meg", "setplot previous",
+              "wrdata noise_gate.txt onoise_spectrum", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -355,7 +339,8 @@ def fit_lag(freq, y, band, poles, zeros, y0=None, iterations=6):
         solution, *_ = np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
                                        np.concatenate([target.real, target.imag]), rcond=None)
         gain = solution[0] if y0 is None else y0
-        numerator = np.r_[1, solution[len(solution) - poles - zeros:len(solution) - poles] / (1 if y0 is not None else gain)]
+        scale = 1 if y0 is not None else gain
+        numerator = np.r_[1, solution[len(solution) - poles - zeros:len(solution) - poles] / scale]
         denominator_coefficients = np.r_[1, solution[len(solution) - poles:]]
         denominator = np.polyval(denominator_coefficients[::-1], s)
 
@@ -377,7 +362,8 @@ def parameters(folder, op, currents, wiring, env):
     def y(node_vector, run):
         return -runs[run][node_vector]
 
-    low = lambda values: at(freq, values, LOW_HZ).real  # noqa: E731
+    def low(values):
+        return at(freq, values, LOW_HZ).real
 
     stage1 = y("i(vn1)", "vfb")
     stage2 = y("i(vgate)", "n1")
@@ -397,7 +383,10 @@ def parameters(folder, op, currents, wiring, env):
     r_top = -1 / low(divider_out)
     c_ff = -capacitance(freq, divider_out)
 
-    noise_freq, noise_density = read_real(Path(folder) / "noise_ea.txt")
+    noise_freq, (ea_density,) = read_wrdata(Path(folder) / "noise_ea.txt", 1, real=True)
+    gate_freq, (gate_density,) = read_wrdata(Path(folder) / "noise_gate.txt", 1, real=True)
+    if len(gate_freq) != len(noise_freq) or not np.allclose(gate_freq, noise_freq, rtol=1e-9):
+        raise MeasurementError("the two noise runs have different sweeps")
 
     return ldo_model.Parameters(
         corner=env["corner"], vdd=env["vdd"], temp_c=env["temp"], iload=env["iload"],
@@ -419,8 +408,9 @@ def parameters(folder, op, currents, wiring, env):
         vin_n1_g=low(y("i(vn1)", "vin")), vin_n1_c=capacitance(freq, y("i(vn1)", "vin")),
         vin_gate_g=low(y("i(vgate)", "vin")), vin_gate_c=capacitance(freq, y("i(vgate)", "vin")),
         vin_out_g=low(y("i(vout)", "vin")), vin_out_c=capacitance(freq, y("i(vout)", "vin")),
-        ea_noise_hz=[float(value) for value in noise_freq],
-        ea_noise_v2=[float(value) ** 2 for value in noise_density],
+        noise_hz=[float(value) for value in noise_freq],
+        ea_noise_v2=[float(value) ** 2 for value in ea_density],
+        gate_noise_a2=[float(value) ** 2 for value in gate_density],
         wiring=wiring,
     )
 
@@ -455,7 +445,11 @@ def run(env):
 
     deck = block_deck(env["header"], env["netlist"], env["vdd"], op, compensation(mims), deck_capacitors)
     stdout = run_ngspice(deck, work / "blocks", "blocks.sp")
-    currents = echoed(stdout, ["ncout_v", "i_n1_op", "i_n1_ref"])
+    currents = echoed(stdout, ["vbp_v", "vbn_v", "i_n1_ref"])
+    for name in ("vbp", "vbn"):
+        if abs(currents[f"{name}_v"] - op[name]) > BIAS_TOLERANCE_V:
+            raise MeasurementError(f"ldo_bias settled at {name} = {currents[f'{name}_v']:.4f} V in the block deck, "
+                                   f"against {op[name]:.4f} V in the loop")
     params = parameters(work / "blocks", op, currents, model_wiring, env)
     ldo_model.save(params, work / PARAMS_FILE)
 
@@ -471,6 +465,9 @@ def run(env):
     lines = [("ugf_err_pct", abs(predicted["ugf_mhz"] / transistors["ugf_mhz"] - 1) * 100)]
     for name, value in transistors.items():
         lines += [(f"{name}_model", predicted[name]), (name, value)]
+    psrr = ldo_model.psrr_db(params, np.array(PSRR_READ_HZ))
+    for name, model_db in zip(PSRR_NAMES, psrr):
+        lines += [(f"psrr_{name}_db_model", model_db), (f"psrr_{name}_db", loop_values[f"psrr_{name}_db"])]
     lines += [(f"{name}_model", predicted[name]) for name in ("output_pole_mhz", "gate_pole_mhz", "a2")]
     lines += [("ncc_k", params.ncc_k), ("extracted", float(is_extracted))]
     return lines

@@ -4,7 +4,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +16,8 @@ if str(ROOT) not in sys.path:
 from ldo_meas import MeasurementError, tian  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-LOOP_SWEEP_HZ = (10.0, 1e9, 641)
+LOOP_SWEEP_HZ = (10.0, 1e9)
+CORNERS = ("tt", "ss_cold", "ff_hot")
 NOISE_BAND_HZ = (10.0, 1e6)
 
 
@@ -82,9 +83,10 @@ class Parameters:
     vin_out_g: float
     vin_out_c: float
 
-    # EA input-referred noise density, V^2/Hz
-    ea_noise_hz: list
+    # noise densities: EA input-referred, V^2/Hz, and stage 2's current into the held gate, A^2/Hz
+    noise_hz: list
     ea_noise_v2: list
+    gate_noise_a2: list
 
     # extracted wiring between the model's nodes: [node, node or "ground", farad]
     wiring: list = field(default_factory=list)
@@ -92,7 +94,8 @@ class Parameters:
 
 LAGS = ("stage1", "stage2", "ncc")
 TEXT = {"corner"}
-LISTS = {"ea_noise_hz", "ea_noise_v2", "wiring"} | {f"{lag}_{kind}_hz" for lag in LAGS for kind in ("zeros", "poles")}
+LISTS = {"noise_hz", "ea_noise_v2", "gate_noise_a2", "wiring"}
+LISTS |= {f"{lag}_{kind}_hz" for lag in LAGS for kind in ("zeros", "poles")}
 NODES = ("n1", "gate", "drain", "vout", "vfb", "nout")
 
 
@@ -118,11 +121,15 @@ def check(params):
             raise MeasurementError(f"{lag} poles must be positive (left half-plane), got {poles!r}")
         if len(zeros) > len(poles) + 1:
             raise MeasurementError(f"{lag} has {len(zeros)} zeros and only {len(poles)} poles")
-    if len(params.ea_noise_hz) != len(params.ea_noise_v2) or len(params.ea_noise_hz) < 2:
-        raise MeasurementError("the EA noise needs two lists of equal length, two points at least")
-    noise = np.array(params.ea_noise_hz + params.ea_noise_v2, dtype=float)
-    if not np.all(np.isfinite(noise)) or np.any(noise <= 0):
-        raise MeasurementError("the EA noise holds a value that is not a positive number")
+    lengths = {len(params.noise_hz), len(params.ea_noise_v2), len(params.gate_noise_a2)}
+    if len(lengths) != 1 or len(params.noise_hz) < 2:
+        raise MeasurementError("the noise needs three lists of equal length, two points at least")
+    try:
+        noise = np.array(params.noise_hz + params.ea_noise_v2 + params.gate_noise_a2, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the noise lists hold something that is not a number") from None
+    if not np.all(np.isfinite(noise)) or np.any(noise <= 0) or np.any(np.diff(params.noise_hz) <= 0):
+        raise MeasurementError("the noise lists need positive numbers and rising frequencies")
     for entry in params.wiring:
         if (not isinstance(entry, list) or len(entry) != 3 or entry[0] not in NODES
                 or entry[1] not in NODES + ("ground",) or not isinstance(entry[2], (int, float))
@@ -237,10 +244,6 @@ class Network:
                 run[1][point] = solution[size]
         return tian.return_ratio(voltage_run, current_run)
 
-    def poles(self):
-        """Natural frequencies, Hz, of G + sC = 0 (C must be invertible)."""
-        return np.linalg.eigvals(-np.linalg.solve(self.c, self.g)) / (2 * np.pi)
-
 
 def network(params, ncc="on", cm=None, cut=True):
     """The loop. ncc: "on", or "none" for CN left out. cut keeps the pass drain apart from VOUT."""
@@ -306,21 +309,15 @@ def margin(params, ncc="on", cm=None, freq=None):
     return tian.analyse(freq, loop_gain(params, freq, ncc, cm))
 
 
-def closed_loop_q(params, freq=None):
-    result = margin(params, freq=freq)
-    return tian.closed_loop_q(result.freq, result.loop)
-
-
 def pole_table(params):
-    """Named poles of the hand analysis, Hz, beside the natural frequencies of the closed loop."""
+    """Poles of the hand analysis, Hz: the output pole A2 gm_pass / C and the gate's own, with CN
+    at its net value (1 - K) CN."""
     p = params
     a2 = p.gm2 / p.g_gate
     return {
         "a2": a2,
         "output_pole_hz": a2 * p.gm_pass / (2 * np.pi * p.c_load),
-        "gate_pole_hz": p.g_gate / (2 * np.pi * (p.c_gate + p.c_gd + p.cn)),
-        "ncc_pole_hz": 1 / (2 * np.pi * p.ncc_r_out * (p.ncc_c_out + p.cn)),
-        "closed_loop_hz": sorted(network(p, cut=False).poles(), key=abs),
+        "gate_pole_hz": p.g_gate / (2 * np.pi * (p.c_gate + p.c_gd + (1 - p.ncc_k) * p.cn)),
     }
 
 
@@ -338,14 +335,15 @@ def dc_error(params):
 
 # NOISE
 
-def ea_noise(params, freq):
-    log_f = np.log(np.asarray(params.ea_noise_hz, float))
-    log_v2 = np.log(np.asarray(params.ea_noise_v2, float))
-    return np.exp(np.interp(np.log(freq), log_f, log_v2))
+def density(params, values, freq):
+    """A noise list of the parameters at freq, linear in log-log between its points."""
+    log_f = np.log(np.asarray(params.noise_hz, float))
+    return np.exp(np.interp(np.log(freq), log_f, np.log(np.asarray(values, float))))
 
 
 def output_noise(params, freq):
-    """Output noise density, V/rtHz: the EA's input noise and the divider's resistors."""
+    """Output noise density, V/rtHz: the EA's input noise, stage 2's noise at the gate and the
+    divider's resistors."""
     p = params
     net = network(p, cut=False)
     column = net.index["vout"]
@@ -353,13 +351,15 @@ def output_noise(params, freq):
 
     # EA input noise enters n1 as the stage-1 current of a voltage at VFB
     ea = net.solve(freq, {"n1": 1.0})[:, column]
-    density = np.abs(ea * stage1(p, freq)) ** 2 * ea_noise(p, freq)
+    total = np.abs(ea * stage1(p, freq)) ** 2 * density(p, p.ea_noise_v2, freq)
+    gate = net.solve(freq, {"gate": 1.0})[:, column]
+    total = total + np.abs(gate) ** 2 * density(p, p.gate_noise_a2, freq)
 
     for a, b, resistance in (("vout", "vfb", p.r_top), ("vfb", "ground", p.r_bottom)):
         injected = {a: 1.0} if b == "ground" else {a: 1.0, b: -1.0}
         gain = net.solve(freq, injected)[:, column]
-        density = density + np.abs(gain) ** 2 * 4 * BOLTZMANN * temperature / resistance
-    return np.sqrt(density)
+        total = total + np.abs(gain) ** 2 * 4 * BOLTZMANN * temperature / resistance
+    return np.sqrt(total)
 
 
 def stage1(params, freq):
@@ -374,8 +374,7 @@ def stage1(params, freq):
 
 def noise_rms(params, band=NOISE_BAND_HZ, points_per_decade=20):
     freq = sweep(points_per_decade, *band)
-    density = output_noise(params, freq) ** 2
-    return float(np.sqrt(np.trapezoid(density, freq)))
+    return float(np.sqrt(np.trapezoid(output_noise(params, freq) ** 2, freq)))
 
 
 # SUPPLY REJECTION
@@ -443,18 +442,42 @@ def figures(params):
     }
 
 
+def table(params_list):
+    columns = (("corner", None), ("load, mA", None), ("A2", "a2"), ("output pole, MHz", "output_pole_mhz"),
+               ("gate pole, MHz", "gate_pole_mhz"), ("UGF, MHz", "ugf_mhz"), ("PM, deg", "pm_deg"), ("Q", "q"),
+               ("VOUT, mV", "vout_mv"),
+               ("noise, uVrms", "noise_uvrms"))
+    lines = ["| " + " | ".join(title for title, _ in columns) + " |", "|---" * len(columns) + "|"]
+    for params in params_list:
+        values = figures(params)
+        cells = [params.corner, f"{params.iload * 1e3:g}"] + [f"{values[key]:.4g}" for _, key in columns[2:]]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def comparison(params):
+    """UGF ratio over the comparison design (CN left out, Cm for equal margin), and its bound."""
+    result = margin(params)
+    cm = reference_cm(params, result.pm_deg)
+    reference = margin(params, "none", cm)
+    return [f"UGF ratio at {params.corner}, {params.iload * 1e3:g} mA: {result.ugf / reference.ugf:.3f} "
+            f"(comparison Cm {cm * 1e12:.2f} pF against {params.cm * 1e12:.2f} pF)",
+            f"UGF ratio bound with full cancellation, 1/sin^2(PM): {ratio_bound(result.pm_deg):.3f} at the model's "
+            f"{result.pm_deg:.1f} deg"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="+", help="parameter files written by the model bench")
     args = parser.parse_args(argv)
     try:
-        for path in args.params:
-            params = load(path)
-            print(f"{path}: {params.corner}, {params.iload * 1e3:g} mA")
-            for name, value in figures(params).items():
-                print(f"  {name} = {value:.5g}")
-            closed = [f"{abs(pole) / 1e6:.3g}" for pole in pole_table(params)["closed_loop_hz"][:6]]
-            print(f"  closed-loop natural frequencies, MHz: {', '.join(closed)}")
+        order = {corner: index for index, corner in enumerate(CORNERS)}
+        params_list = sorted((load(path) for path in args.params),
+                             key=lambda p: (order.get(p.corner, len(order)), p.corner, p.iload))
+        print("\n".join(table(params_list)))
+        for params in params_list:
+            if params.corner == "tt" and params.iload == min(p.iload for p in params_list):
+                print("\n".join(comparison(params)))
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

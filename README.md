@@ -51,8 +51,9 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 Figures from one full `signoff run signoff/ldo.toml` of the second pass, at the corners each row
 names, worst case over the row's conditions. "Extracted" means that the bench simulates ldo_core
 from its layout's extraction, with the other blocks as schematic; "schematic" means that the
-bench uses no drawn block (signoff's own table says "on the schematic" for every row). Nothing
-here comes from a model yet.
+bench uses no drawn block (signoff's own table says "on the schematic" for every row). The last
+two rows come from the model bench alone (`signoff sim signoff/ldo.toml model -j 3`, every
+corner at 0.5 and 5 mA), not from a full run.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -79,6 +80,8 @@ here comes from a model yet.
 | bias current after that dip (project) | at least 0.1 uA | 0.39 uA | ss_cold | extracted | met |
 | power-down current at -20 and 85 C, both VIN (project) | at most 200 nA | 6.1 nA | ff_hot, 85 C, 1.98 V | extracted | met |
 | power-down current after a wake (project) | at most 200 nA | 10.0 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| loop model's UGF against the transistors | at most 15 % | 2.0 % | ss_cold, 5 mA | model against extracted | met |
+| model's NCC gain at 1 MHz (project) | 1.6 to 2.4 | 1.91 to 2.06 | every corner | schematic NCC with extracted wiring | met |
 
 Printed figures that no row holds, from the same run: Q of the dominant closed-loop pair at tt,
 0.5 mA is 0.79 to 0.80 extracted (0.72 on the schematic, at which Cm and CN were set); the full
@@ -91,8 +94,8 @@ The drawn core's own configuration, signoff/ldo_core.toml, ends in SIGNOFF PASS 
 The plot is the loop gain at tt, 1.62 V, from the loop bench of the same run (Tian's method at
 VOUT, extracted core), drawn by `python3 scripts/plot_loop.py OUT LABEL RUN_FOLDER ...`.
 
-The model and the sequencer's own bench and flow are not built yet; their rows, the UGF ratio and
-the open items above stand in signoff/pending. doc/crossings.rst holds the run of each block's
+The sequencer's own bench and flow are not built yet; their rows, the UGF ratio and the open
+items above stand in signoff/pending. doc/crossings.rst holds the run of each block's
 shortest bench at the crossings of the ranges, outside CI (`make crossings`).
 
 ## Layout
@@ -133,8 +136,12 @@ Two commands, from the project's root:
 `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 doc/crossings.rst (about 10 minutes on 8 cores, outside CI).
 
-`make sizing` prints the pole table of scripts/sizing.py (a small-signal nodal model of the loop
-on the gm/ID tables) for the chosen Cm, CN, replica ratio and pull-up.
+`make model` runs the model bench at every corner, 0.5 and 5 mA, and prints the loop model's
+pole table, the comparison design's Cm and the UGF ratio with its bound. The model
+(model/ldo_model.py) is a nodal matrix of the loop whose parameters the bench takes from block
+simulations at the same corner; it also gives the DC error, the output noise and the supply
+rejection. `make model-sweeps` runs it over load at each corner and writes doc/model_sweeps.rst
+(about 4 minutes on 3 cores, outside CI).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
 signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run, on a clean clone with an
