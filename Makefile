@@ -17,12 +17,12 @@ whole: seq layout
 
 # Loop model at every corner, 0.5 and 5 mA: pole table, comparison Cm and the UGF ratio's bound
 MODEL_JOBS ?= 3
-model: seq layout
+model: layout
 	$(SIGNOFF) sim signoff/ldo.toml model -j $(MODEL_JOBS) --out build/model/bench
 	$(PYTHON) model/ldo_model.py build/model/bench/spec/model/*/model_params.json
 
 # Outside CI: the model over load at every corner, its noise and supply rejection, into doc/model_sweeps.rst
-model-sweeps: seq layout
+model-sweeps: layout
 	$(PYTHON) model/sweeps.py --jobs $(MODEL_JOBS)
 	$(PYTHON) model/record.py build/model/sweeps doc/model_sweeps.rst
 

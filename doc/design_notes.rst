@@ -436,8 +436,8 @@ Lags are fitted to the measured admittances: two poles and a zero for stage 1 fr
 10 MHz, a pole and a zero for stage 2 and for the NCC (above 0.5 MHz, clear of its input
 coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz.
 
-Figures from ``signoff sim signoff/ldo.toml model -j 3`` (extracted core, each corner at its own
-VIN):
+Figures from ``make model``, which runs ``signoff sim signoff/ldo.toml model -j 3`` (extracted
+core, each corner at its own VIN):
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +454,8 @@ VIN):
      - 136.7 / 136.0
    * - tt, 5 mA
      - 3.666 / 3.596
-     - 72.6 / 73.3
-     - 0.61 / 0.59
+     - 73.2 / 73.3
+     - 0.59 / 0.59
      - 114.4 / 114.3
    * - ss_cold, 0.5 mA
      - 1.639 / 1.629
@@ -464,8 +464,8 @@ VIN):
      - 120.9 / 120.4
    * - ss_cold, 5 mA
      - 3.428 / 3.361
-     - 79.1 / 79.8
-     - 0.53 / 0.52
+     - 79.6 / 79.8
+     - 0.52 / 0.52
      - 98.0 / 97.9
    * - ff_hot, 0.5 mA
      - 1.639 / 1.626
@@ -474,16 +474,19 @@ VIN):
      - 155.9 / 155.2
    * - ff_hot, 5 mA
      - 3.545 / 3.483
-     - 70.3 / 71.0
-     - 0.64 / 0.61
+     - 71.0 / 71.0
+     - 0.62 / 0.61
      - 131.7 / 131.6
 
 The UGF error (model_ugf_error) is 0.6 to 2.0 %, against 15 %. The DC loop gain agrees within
 0.13 dB and VOUT within 0.01 mV. The model is high by 0.6 to 2.0 % in UGF, more so at 5 mA, and
-low by 0.7 to 1.2 deg in phase margin. The fitted lags carry that difference: the same block data used as
-measured admittances at every frequency, instead of fitted lags, gave 1.636 against 1.634 MHz and
-59.3 against 59.6 deg at tt and 0.5 mA (a one-off script on the bench's files, not kept). The
-model's supply rejection has no transistor counterpart in the bench. doc/model_sweeps.rst holds
+low in phase margin by 0.7 to 1.2 deg at 0.5 mA and by under 0.2 deg at 5 mA. The fitted lags
+carry that difference: the same block data used as measured admittances at every frequency,
+instead of fitted lags, gave 1.636 against 1.634 MHz and 59.3 against 59.6 deg at tt and 0.5 mA
+(a one-off script on the bench's files, not kept). The bench also compares the supply
+rejection at 1 kHz and 1 MHz with a .ac from VIN of the transistor loop: 46.2 against 46.2 dB and
+-1.5 against -1.2 dB at tt and 0.5 mA. On the schematic core (``--schematic``, tt, 0.5 mA) the
+model gives 1.782 against 1.732 MHz (2.9 %) and 61.7 against 62.6 deg. doc/model_sweeps.rst holds
 the model over load, its noise and its supply rejection (``make model-sweeps``).
 
 The model's K row (model_ncc_gain) holds the NCC's gain at 1 MHz, from ldo_ncc's own .ac in the
@@ -512,6 +515,12 @@ reads the schematic ldo_ncc of the block deck, so the fault needs no layout buil
   the gate held. The model then gives 136.7 against 136.0 uVrms. Replacing the ideal bias
   sources of the block deck by ldo_bias itself changed the EA's noise by 0.01 %; it stays in for
   the supply path, and the bench refuses a bias that settles more than 10 mV away from the loop's.
+- **A lag fit with nothing to fit.** On the schematic core the NCC's transadmittance is nearly
+  flat from 0.5 to 10 MHz, and its fit put a pole in the right half-plane at 277 MHz, which the
+  bench refuses. A zero or pole more than ten times above the fit band is now left out, because
+  the data cannot place it. On the extraction this dropped stage 2's right half-plane zero at
+  5 mA (300 to 385 MHz, fitted up to 30 MHz) and moved the 5 mA margins by 0.5 to 0.7 deg toward
+  the transistors.
 - **.noise in the loop deck.** The .noise added to the loop deck stopped with "Too many
   iterations without convergence" while VREFS had no AC magnitude; with its AC magnitude set to
   1 before the analysis, it runs. ngspice also numbers noise plots on from earlier analyses, so

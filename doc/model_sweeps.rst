@@ -78,22 +78,22 @@ tt
      - 1.65
      - met
    * - 4
-     - 3378.30
-     - 71.18
+     - 3378.22
+     - 71.82
      - 3319.67
      - 71.91
-     - 1.77
+     - 1.76
      - met
    * - 4.5
-     - 3529.78
-     - 71.88
+     - 3529.69
+     - 72.51
      - 3465.00
      - 72.62
      - 1.87
      - met
    * - 5
-     - 3666.03
-     - 72.57
+     - 3665.94
+     - 73.19
      - 3595.60
      - 73.34
      - 1.96
@@ -148,39 +148,39 @@ ss_cold
      - 1.45
      - met
    * - 3
-     - 2997.00
-     - 72.74
+     - 2996.94
+     - 73.31
      - 2950.34
      - 73.42
      - 1.58
      - met
    * - 3.5
-     - 3147.97
-     - 74.17
+     - 3147.90
+     - 74.74
      - 3095.37
      - 74.87
      - 1.70
      - met
    * - 4
-     - 3270.20
-     - 75.68
+     - 3270.14
+     - 76.22
      - 3212.23
      - 76.38
      - 1.80
      - met
    * - 4.5
-     - 3364.08
-     - 77.29
+     - 3364.02
+     - 77.82
      - 3301.33
      - 77.99
      - 1.90
      - met
    * - 5
-     - 3427.98
-     - 79.06
+     - 3427.92
+     - 79.57
      - 3361.23
      - 79.75
-     - 1.99
+     - 1.98
      - met
 
 ff_hot
@@ -260,8 +260,8 @@ ff_hot
      - 1.69
      - met
    * - 5
-     - 3545.43
-     - 70.31
+     - 3545.33
+     - 70.98
      - 3483.04
      - 71.02
      - 1.79
@@ -404,7 +404,7 @@ held node's current per volt of VIN. The specification sets no limit.
      - 27.7
      - 8.2
      - -1.2
-     - 8.7
+     - 8.8
      - 47.57
      - -1.16
 

@@ -172,13 +172,12 @@ def echoed(stdout, names):
 # TRANSISTOR LOOP
 # loop.sp under the run's netlist, with the operating point's nodes echoed and a .noise added.
 
-def probe_names(is_extracted):
-    core = "xdut.xcore." if is_extracted else "xdut.xcore.xea."
-    return {"n1": core + "n1", "gate": "gate", "vout": "vout", "vfb": "xdut.vfb", "vbp": "xdut.vbp",
+def probe_names():
+    return {"n1": "xdut.xcore.n1", "gate": "gate", "vout": "vout", "vfb": "xdut.vfb", "vbp": "xdut.vbp",
             "vbn": "xdut.vbn", "vramp": "xdut.vramp", "vref": "vref"}
 
 
-def loop_deck(header, netlist, is_extracted):
+def loop_deck(header, netlist):
     lines = LOOP_DECK.read_text().splitlines()[1:]
     body = [line for line in lines
             if not re.match(r"\s*\.(include|param)\b", line, re.I) and not re.match(r"\s*\.end\s*$", line, re.I)]
@@ -187,7 +186,7 @@ def loop_deck(header, netlist, is_extracted):
     if len(anchor) != 1 or len(closing) != 1:
         raise MeasurementError("benches/loop.sp no longer has one vout_mv echo and one .endc")
     operating = []
-    for name, node in probe_names(is_extracted).items():
+    for name, node in probe_names().items():
         operating += [f"let op_{name} = v({node})", f'echo "op_{name} = $&op_{name}"']
     # .noise stops without converging unless its input source has an AC magnitude
     noise = ["reset", "alter itian acmag=0", "alter vrefs acmag=1", "noise v(vout) vrefs dec 20 10 1meg",
@@ -200,9 +199,9 @@ def loop_deck(header, netlist, is_extracted):
     return "\n".join(head + body + [".end", ""])
 
 
-def transistor_loop(folder, header, netlist, is_extracted):
-    stdout = run_ngspice(loop_deck(header, netlist, is_extracted), folder, "loop.sp")
-    names = ["vout_mv", "noise_uvrms"] + [f"op_{name}" for name in probe_names(is_extracted)]
+def transistor_loop(folder, header, netlist):
+    stdout = run_ngspice(loop_deck(header, netlist), folder, "loop.sp")
+    names = ["vout_mv", "noise_uvrms"] + [f"op_{name}" for name in probe_names()]
     values = echoed(stdout, names)
     result = tian.measure(folder)
     freq, (vout,) = read_wrdata(Path(folder) / "psrr.txt", 1)
@@ -321,7 +320,9 @@ def fit_lag(freq, y, band, poles, zeros, y0=None, iterations=6):
     """y0, zeros and poles (Hz) of y0 (1 + s/wz1) ... / ((1 + s/wp1) ...) fitted to y in band.
 
     Levy's linear fit, reweighted by the last denominator (Sanathanan and Koerner). y0 is
-    fitted too unless it is given. Complex or right half-plane poles and complex zeros fail.
+    fitted too unless it is given. A zero or pole more than ten times above the band is left
+    out, since the data cannot place it (it moves the phase in the band by under 6 deg).
+    Complex zeros and complex or right half-plane poles inside that range fail.
     """
     pick = (freq >= band[0]) & (freq <= band[1])
     if pick.sum() < 2 * (poles + zeros + 1):
@@ -346,6 +347,7 @@ def fit_lag(freq, y, band, poles, zeros, y0=None, iterations=6):
 
     def real_roots(coefficients, kind):
         roots = np.roots(coefficients[::-1]) if len(coefficients) > 1 else np.array([])
+        roots = roots[np.abs(roots) <= 2 * np.pi * 10 * band[1]]
         if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots)):
             raise MeasurementError(f"the {kind} of the lag fit are complex: {roots / (2 * np.pi)} Hz")
         return sorted(float(-root.real / (2 * np.pi)) for root in roots)
@@ -436,12 +438,11 @@ def environment():
 def run(env):
     work = env["dir"]
     netlist_text = env["netlist"].read_text()
-    is_extracted = extracted(netlist_text)
     wiring, mims = core_capacitors(netlist_text)
     model_wiring, deck_capacitors = split_wiring(wiring)
 
-    loop_values, measured = transistor_loop(work / "loop", env["header"], env["netlist"], is_extracted)
-    op = {name: loop_values[f"op_{name}"] for name in probe_names(is_extracted)}
+    loop_values, measured = transistor_loop(work / "loop", env["header"], env["netlist"])
+    op = {name: loop_values[f"op_{name}"] for name in probe_names()}
 
     deck = block_deck(env["header"], env["netlist"], env["vdd"], op, compensation(mims), deck_capacitors)
     stdout = run_ngspice(deck, work / "blocks", "blocks.sp")
@@ -469,7 +470,7 @@ def run(env):
     for name, model_db in zip(PSRR_NAMES, psrr):
         lines += [(f"psrr_{name}_db_model", model_db), (f"psrr_{name}_db", loop_values[f"psrr_{name}_db"])]
     lines += [(f"{name}_model", predicted[name]) for name in ("output_pole_mhz", "gate_pole_mhz", "a2")]
-    lines += [("ncc_k", params.ncc_k), ("extracted", float(is_extracted))]
+    lines += [("ncc_k", params.ncc_k), ("extracted", float(extracted(netlist_text)))]
     return lines
 
 

@@ -342,11 +342,10 @@ def test_missing_environment_fails(monkeypatch):
 
 
 def test_loop_deck_keeps_the_bench_and_adds_the_probes():
-    deck = bench.loop_deck("header.spice", "cells.spice", True)
+    deck = bench.loop_deck("header.spice", "cells.spice")
     assert deck.count(".param") == 1 and "ncg=1" in deck
     assert "let op_n1 = v(xdut.xcore.n1)" in deck
     assert deck.index("op_n1") < deck.index("ac dec") < deck.index("noise v(vout)") < deck.index(".endc")
-    assert "xdut.xcore.xea.n1" in bench.loop_deck("header.spice", "cells.spice", False)
 
 
 def test_ncc_norton_form_gives_back_its_gain():
@@ -418,3 +417,12 @@ def test_sweep_points_read_runs_and_failures(tmp_path):
     assert found[0.5][1]["pm_deg"] == 59.6 and found[0.5][2] == "ok"
     assert found[1.0][0] is None and found[1.0][2] == "failed: error: ngspice -b loop.sp: timestep too small"
     assert found[5.0][2] == "failed: no run folder"
+
+
+def test_lag_fit_leaves_out_a_pole_far_above_its_band():
+    freq = np.logspace(4, 8, 81)
+    s = 2j * np.pi * freq
+    response = 2.0 * (1 + s / (2 * np.pi * 2e9)) / (1 + s / (2 * np.pi * 1e9))
+    gain, zeros, poles = bench.fit_lag(freq, response, (5e5, 1e7), 1, 1)
+    assert gain == pytest.approx(2.0, rel=1e-6)
+    assert zeros == [] and poles == []

@@ -141,7 +141,7 @@ pole table, the comparison design's Cm and the UGF ratio with its bound. The mod
 (model/ldo_model.py) is a nodal matrix of the loop whose parameters the bench takes from block
 simulations at the same corner; it also gives the DC error, the output noise and the supply
 rejection. `make model-sweeps` runs it over load at each corner and writes doc/model_sweeps.rst
-(about 4 minutes on 3 cores, outside CI).
+(about 5 minutes on 3 cores, outside CI).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
 signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run, on a clean clone with an
