@@ -32,8 +32,8 @@ class Parameters:
     temp_c: float
     iload: float
 
-    # stage 1: folded-cascode pair from VFB into n1
-    gm1: float
+    # STAGE 1
+    gm1: float  # folded-cascode pair, VFB to n1
     stage1_zeros_hz: list
     stage1_poles_hz: list
     g1: float
@@ -42,54 +42,54 @@ class Parameters:
     offset_v: float  # input offset with n1 where the loop holds it
     vref: float
 
-    # stage 2: n1 to the pass gate
-    gm2: float
+    # STAGE 2 AND THE GATE
+    gm2: float  # n1 to the pass gate
     stage2_zeros_hz: list
     stage2_poles_hz: list
     g_gate: float
     c_gate: float  # every gate load to AC ground except Cgd and CN, the NCC input included
 
-    # pass device
+    # PASS DEVICE
     gm_pass: float
     g_pass: float
     c_gd: float
     c_drain: float
 
-    # NCC: short-circuit transadmittance from the gate to its output, and its output admittance
-    ncc_gm: float
+    # NCC
+    ncc_gm: float  # short-circuit, gate to the NCC output
     ncc_zeros_hz: list
     ncc_poles_hz: list
     ncc_r_out: float
     ncc_c_out: float
     ncc_k: float  # open-circuit gain at 1 MHz, from the NCC's own .ac
 
-    # capacitors and load
+    # CAPACITORS AND LOAD
     cm: float
     cn: float
     c_load: float
 
-    # divider
+    # DIVIDER
     r_top: float
     r_bottom: float
     c_ff: float
     c_tap: float
     c_div_out: float
 
-    # supply: short-circuit current per volt of VIN into n1, the gate and VOUT (g + s c)
-    vin_n1_g: float
+    # SUPPLY
+    vin_n1_g: float  # short-circuit current into n1 per volt of VIN is g + s c
     vin_n1_c: float
     vin_gate_g: float
     vin_gate_c: float
     vin_out_g: float
     vin_out_c: float
 
-    # noise densities: EA input-referred, V^2/Hz, and stage 2's current into the held gate, A^2/Hz
+    # NOISE
     noise_hz: list
-    ea_noise_v2: list
-    gate_noise_a2: list
+    ea_noise_v2: list  # EA input-referred, V^2/Hz
+    gate_noise_a2: list  # stage 2's current into the held gate, A^2/Hz
 
-    # extracted wiring between the model's nodes: [node, node or "ground", farad]
-    wiring: list = field(default_factory=list)
+    # WIRING
+    wiring: list = field(default_factory=list)  # extracted, [node, node or "ground", farad]
 
 
 LAGS = ("stage1", "stage2", "ncc")
