@@ -423,7 +423,7 @@ Every parameter comes from the model bench (``model/bench.py``, the command benc
 which runs at each corner and load:
 
 - loop.sp under the run's netlist (ldo_core extracted), with the operating point of the loop's
-  nodes printed and a .noise of VOUT added, for the transistor figures;
+  nodes printed and a .noise of VOUT and a .ac from VIN added, for the transistor figures;
 - a deck of ldo_ea, ldo_ncc, ldo_pass and ldo_bias as schematic, with the extraction's wiring
   capacitors placed on their inner nets, in which n1, the gate, VOUT and VFB are held by sources
   at the loop's operating point. Driving one held node at a time in .ac gives every stage's
@@ -434,7 +434,10 @@ which runs at each corner and load:
 
 Lags are fitted to the measured admittances: two poles and a zero for stage 1 from 0.1 to
 10 MHz, a pole and a zero for stage 2 and for the NCC (above 0.5 MHz, clear of its input
-coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz.
+coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz. The DC error is
+(VREF + offset) (1 + R_top / R_bottom), where the offset is the stage-1 current into n1 with VFB
+at VREF, divided by gm1. n1 sits where the loop holds it, so the offset carries stage 1's finite
+gain as well as its systematic offset.
 
 Figures from ``make model``, which runs ``signoff sim signoff/ldo.toml model -j 3`` (extracted
 core, each corner at its own VIN):
