@@ -110,8 +110,7 @@ The plot is the loop gain at tt, 1.62 V, 0.5 and 5 mA, from the loop bench of th
 (Tian's method at VOUT, extracted core). `make datasheet` draws it with the datasheet's other
 curves and writes the table above.
 
-The model is not built yet; its row, the UGF ratio and the open items above stand in
-signoff/pending. doc/crossings.rst holds the run of each block's
+The UGF ratio and the open items above stand in signoff/pending. doc/crossings.rst holds the run of each block's
 shortest bench at the crossings of the ranges, outside CI (`make crossings`).
 
 ## Layout
@@ -162,8 +161,12 @@ waveforms written, draws the curves into doc/plots and writes doc/datasheet.md a
 above (outside CI, with matplotlib). It reads the model's sweeps under build/model/sweeps, and
 fails without them unless `DATASHEET_FLAGS=--no-model` is given.
 
-`make sizing` prints the pole table of scripts/sizing.py (a small-signal nodal model of the loop
-on the gm/ID tables) for the chosen Cm, CN, replica ratio and pull-up.
+`make model` runs the model bench at every corner, 0.5 and 5 mA, and prints the loop model's
+pole table, the comparison design's Cm and the UGF ratio with its bound. The model
+(model/ldo_model.py) is a nodal matrix of the loop whose parameters the bench takes from block
+simulations at the same corner; it also gives the DC error, the output noise and the supply
+rejection. `make model-sweeps` runs it over load at each corner and writes doc/model_sweeps.rst
+(about 5 minutes on 3 cores, outside CI).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
 signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run, on a clean clone with an
