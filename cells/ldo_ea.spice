@@ -72,8 +72,8 @@ XMMO n1 d1 vin vin sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMG d2 n1 vin vin sg13_hv_pmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u   $ six mirror units, 3 uA at 0.5 mA load
 XMND d2 d2 vss vss sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMNS gate d2 vss vss sg13_hv_nmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=34.72u pd=34.72u   $ 1:2, stays saturated with the gate at 0.25 V
-XMPU gate vbp vin vin sg13_hv_pmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=36.72u pd=36.72u   $ 4 uA pull-up, raises A2 to about 3 at 0.5 mA
-XMR gate gate vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ pass replica, 1:240
+XMPU gate vbp vin vin sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1 uA pull-up; more raises A2 and the UGF, and Q with them
+XMR gate gate vin vin sg13_hv_pmos w=2.34u l=0.45u ng=1 as=0.8p ad=0.8p ps=5.36u pd=5.36u   $ pass replica, 1:240 of the 560 um pass device
 
 * POWER-DOWN
 XMOFF n1 en vin vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ n1 floats with stage 1 off, and XMG would then pull the gate down

@@ -404,3 +404,31 @@ of wiring. The ss_cold and ff_hot corners of the loop, and load_step and ncg_gai
 corner, have not been run on this extraction. The NCC gain figures of the layout are those of
 ``signoff run signoff/ldo_core.toml -j 2`` (tt, ss_cold and ff_hot: 1.98, 1.89 and 2.05, against
 2.04, 1.97 and 2.12 on the schematic).
+
+Pass device and stage-2 pull-up
+-------------------------------
+
+Figures in this section are from ``signoff sim`` runs of the named benches with ldo_core
+extracted, at the sign-off corners, and from ``signoff sim crossings/ldo_crossings.toml headroom
+--corner ss_hot`` for the crossing.
+
+- **Pass device out of saturation at ss and 85 C.** The crossing ss_hot at 1.62 V and 5 mA left
+  the 480 um pass device 10.5 mV below saturation and the right cascode 24.2 mV above it. At
+  560 um the pass device keeps 20.1 mV and stage 1 58.5 mV. The case is now the project row
+  stage1_headroom_slow_hot (ss_cold's process and passives at 85 C), which reads 51.1 mV; the
+  NCC tail sets that figure, not stage 1.
+- **Wider pass device with the old replica.** With the replica left at 2 um the ratio became
+  1:280, the gate's conductance fell, and the margin at ff_hot, 0.5 mA, 1.98 V dropped from 56.6
+  to 50.7 deg (Q 0.93 at tt). The replica went to 2.34 um, back to 1:240: 55.2 deg, Q 0.81.
+- **Q on the extracted core.** Q at tt, 0.5 mA was 0.79 to 0.80 on the extraction against 0.72
+  on the schematic where Cm and CN had been set. Neither capacitor moves it: Cm of 64 and 72 um
+  gave 0.805 and 0.799, CN of 6 um 0.804. The pull-up does, because it sets stage 2's gain and
+  the UGF with it. A 6 uA pull-up gave 0.86, 2 uA 0.748 and 1 uA 0.706. The pull-up is now 1 uA.
+  Q at 0.5 mA is 0.706 and 0.707 at tt, 0.68 to 0.69 at ss_cold and 0.75 at ff_hot; the UGF at
+  0.5 mA fell from 1.6 to 1.1 MHz.
+- **What the lower UGF costs.** The undershoot rose from 40.8 to 53.5 mV (ff_hot, 1.62 V), the
+  overshoot of a light wake from 8.4 to 13.3 mV (ff_hot, against 24 mV), because VOUT sits 7 to
+  14 mV high while the NCC input is held and stage 1 has the boost's lower gain. The ground
+  current fell from 24.2 to 19.7 uA. The worst phase margin rose from 56.6 to 57.9 deg and the
+  held one from 39.4 to 40.8 deg. Output error is +0.94 % at 3 sigma (ss_cold, 85 C, 1.62 V,
+  0.5 mA), noise 127 uVrms, NCC margin 19.3 dB, ncg_ugf_ratio 0.949, and every other row holds.
