@@ -29,74 +29,74 @@ tt
      - UGF error, %
      - Status
    * - 0.5
-     - 1646.72
-     - 58.59
-     - 1633.86
-     - 59.64
-     - 0.79
+     - 1158.83
+     - 60.81
+     - 1151.37
+     - 61.52
+     - 0.65
      - met
    * - 1
-     - 2017.99
-     - 63.76
-     - 2001.05
-     - 64.52
-     - 0.85
+     - 1600.53
+     - 65.26
+     - 1592.35
+     - 65.76
+     - 0.51
      - met
    * - 1.5
-     - 2321.28
-     - 66.18
-     - 2297.71
-     - 66.84
-     - 1.03
+     - 1956.80
+     - 67.30
+     - 1944.13
+     - 67.68
+     - 0.65
      - met
    * - 2
-     - 2583.94
-     - 67.69
-     - 2553.05
-     - 68.33
-     - 1.21
+     - 2260.85
+     - 68.54
+     - 2241.71
+     - 68.90
+     - 0.85
      - met
    * - 2.5
-     - 2816.19
-     - 68.79
-     - 2777.92
-     - 69.44
-     - 1.38
+     - 2527.60
+     - 69.43
+     - 2500.98
+     - 69.79
+     - 1.06
      - met
    * - 3
-     - 3023.71
-     - 69.68
-     - 2978.41
-     - 70.36
-     - 1.52
+     - 2765.33
+     - 70.14
+     - 2730.94
+     - 70.52
+     - 1.26
      - met
    * - 3.5
-     - 3210.24
-     - 70.46
-     - 3158.13
-     - 71.16
-     - 1.65
+     - 2979.29
+     - 70.75
+     - 2937.38
+     - 71.17
+     - 1.43
      - met
    * - 4
-     - 3378.22
-     - 71.82
-     - 3319.67
-     - 71.91
-     - 1.76
+     - 3172.99
+     - 71.31
+     - 3123.89
+     - 71.77
+     - 1.57
      - met
    * - 4.5
-     - 3529.69
-     - 72.51
-     - 3465.00
-     - 72.62
-     - 1.87
+     - 3349.04
+     - 71.85
+     - 3293.04
+     - 72.34
+     - 1.70
      - met
    * - 5
-     - 3665.94
-     - 73.19
-     - 3595.60
-     - 73.34
-     - 1.96
+     - 3509.17
+     - 73.03
+     - 3446.80
+     - 72.91
+     - 1.81
      - met
 
 ss_cold
@@ -113,74 +113,74 @@ ss_cold
      - UGF error, %
      - Status
    * - 0.5
-     - 1638.75
-     - 60.81
-     - 1629.47
-     - 61.51
-     - 0.57
+     - 1205.92
+     - 63.22
+     - 1204.13
+     - 63.67
+     - 0.15
      - met
    * - 1
-     - 2029.82
-     - 65.63
-     - 2012.63
-     - 66.23
-     - 0.85
+     - 1679.01
+     - 67.04
+     - 1672.33
+     - 67.34
+     - 0.40
      - met
    * - 1.5
-     - 2340.62
-     - 68.07
-     - 2315.16
-     - 68.67
-     - 1.10
+     - 2048.66
+     - 68.95
+     - 2033.93
+     - 69.24
+     - 0.72
      - met
    * - 2
-     - 2598.55
-     - 69.81
-     - 2565.38
-     - 70.45
-     - 1.29
+     - 2353.77
+     - 70.32
+     - 2330.54
+     - 70.65
+     - 1.00
      - met
    * - 2.5
-     - 2815.18
-     - 71.31
-     - 2774.94
-     - 71.98
-     - 1.45
+     - 2611.61
+     - 71.49
+     - 2580.25
+     - 71.87
+     - 1.22
      - met
    * - 3
-     - 2996.94
-     - 73.31
-     - 2950.34
-     - 73.42
-     - 1.58
+     - 2831.74
+     - 72.61
+     - 2792.91
+     - 73.04
+     - 1.39
      - met
    * - 3.5
-     - 3147.90
-     - 74.74
-     - 3095.37
-     - 74.87
-     - 1.70
+     - 3020.02
+     - 73.73
+     - 2974.30
+     - 74.21
+     - 1.54
      - met
    * - 4
-     - 3270.14
-     - 76.22
-     - 3212.23
-     - 76.38
-     - 1.80
+     - 3180.14
+     - 75.48
+     - 3128.06
+     - 75.42
+     - 1.66
      - met
    * - 4.5
-     - 3364.02
-     - 77.82
-     - 3301.33
-     - 77.99
-     - 1.90
+     - 3314.52
+     - 76.72
+     - 3256.49
+     - 76.69
+     - 1.78
      - met
    * - 5
-     - 3427.92
-     - 79.57
-     - 3361.23
-     - 79.75
-     - 1.98
+     - 3424.12
+     - 78.06
+     - 3360.85
+     - 78.06
+     - 1.88
      - met
 
 ff_hot
@@ -197,74 +197,74 @@ ff_hot
      - UGF error, %
      - Status
    * - 0.5
-     - 1639.03
-     - 55.45
-     - 1626.14
-     - 56.64
-     - 0.79
+     - 1102.57
+     - 57.10
+     - 1094.61
+     - 57.90
+     - 0.73
      - met
    * - 1
-     - 1974.41
-     - 61.33
-     - 1959.11
-     - 62.16
-     - 0.78
+     - 1493.00
+     - 62.64
+     - 1485.78
+     - 63.21
+     - 0.49
      - met
    * - 1.5
-     - 2247.39
-     - 64.11
-     - 2227.42
-     - 64.81
-     - 0.90
+     - 1813.95
+     - 65.22
+     - 1804.45
+     - 65.65
+     - 0.53
      - met
    * - 2
-     - 2486.84
-     - 65.82
-     - 2461.05
-     - 66.45
-     - 1.05
+     - 2092.28
+     - 66.77
+     - 2078.58
+     - 67.12
+     - 0.66
      - met
    * - 2.5
-     - 2702.37
-     - 67.01
-     - 2670.53
-     - 67.63
-     - 1.19
+     - 2340.40
+     - 67.82
+     - 2321.14
+     - 68.15
+     - 0.83
      - met
    * - 3
-     - 2899.09
-     - 67.91
-     - 2860.76
-     - 68.53
-     - 1.34
+     - 2565.07
+     - 68.60
+     - 2539.67
+     - 68.93
+     - 1.00
      - met
    * - 3.5
-     - 3079.90
-     - 68.64
-     - 3035.23
-     - 69.28
-     - 1.47
+     - 2770.72
+     - 69.22
+     - 2738.80
+     - 69.55
+     - 1.17
      - met
    * - 4
-     - 3246.87
-     - 69.26
-     - 3196.14
-     - 69.92
-     - 1.59
+     - 2960.35
+     - 69.73
+     - 2921.90
+     - 70.09
+     - 1.32
      - met
    * - 4.5
-     - 3401.63
-     - 69.80
-     - 3345.10
-     - 70.50
-     - 1.69
+     - 3136.10
+     - 70.18
+     - 3091.21
+     - 70.57
+     - 1.45
      - met
    * - 5
-     - 3545.33
-     - 70.98
-     - 3483.04
-     - 71.02
-     - 1.79
+     - 3299.63
+     - 70.58
+     - 3248.47
+     - 71.00
+     - 1.57
      - met
 
 Output noise
@@ -287,51 +287,51 @@ each from a .noise run of the blocks, and the divider's thermal noise, integrate
      - Status
    * - tt
      - 0.5
-     - 136.7
-     - 136.0
+     - 127.5
+     - 127.3
      - 3319
      - 334
-     - 176
+     - 173
      - met
    * - tt
      - 5
-     - 114.4
-     - 114.3
+     - 111.8
+     - 111.5
      - 3319
      - 334
-     - 169
+     - 168
      - met
    * - ss_cold
      - 0.5
-     - 120.9
-     - 120.4
+     - 111.3
+     - 111.2
      - 3062
      - 309
-     - 165
+     - 160
      - met
    * - ss_cold
      - 5
-     - 98.0
-     - 97.9
+     - 96.5
+     - 96.3
      - 3061
      - 309
-     - 154
+     - 153
      - met
    * - ff_hot
      - 0.5
-     - 155.9
-     - 155.2
+     - 148.4
+     - 148.0
      - 3596
      - 358
-     - 187
+     - 185
      - met
    * - ff_hot
      - 5
-     - 131.7
-     - 131.6
+     - 128.3
+     - 127.9
      - 3596
      - 358
-     - 182
+     - 181
      - met
 
 Supply rejection
@@ -357,56 +357,56 @@ held node's current per volt of VIN. The specification sets no limit.
      - 0.5
      - 66.2
      - 26.2
-     - 6.8
-     - -1.5
-     - 23.7
-     - 46.19
-     - -1.22
+     - 6.7
+     - -1.0
+     - 27.6
+     - 46.17
+     - -0.78
    * - tt
      - 5
      - 65.8
      - 25.8
-     - 6.5
+     - 6.6
      - -1.1
-     - 8.1
-     - 45.55
-     - -1.16
+     - 8.7
+     - 45.61
+     - -1.19
    * - ss_cold
      - 0.5
      - 64.7
      - 24.7
-     - 5.6
-     - -1.2
-     - 23.3
-     - 44.68
-     - -0.94
+     - 5.5
+     - -0.7
+     - 26.7
+     - 44.65
+     - -0.55
    * - ss_cold
      - 5
-     - 63.6
-     - 23.7
-     - 4.8
+     - 63.8
+     - 23.8
+     - 5.0
      - -1.0
-     - 8.0
-     - 42.93
-     - -1.60
+     - 8.3
+     - 43.19
+     - -1.51
    * - ff_hot
      - 0.5
      - 67.9
      - 27.9
-     - 8.3
-     - -1.9
-     - 24.2
-     - 47.93
-     - -1.62
+     - 8.2
+     - -1.4
+     - 28.7
+     - 47.91
+     - -1.15
    * - ff_hot
      - 5
      - 67.7
      - 27.7
      - 8.2
      - -1.2
-     - 8.8
-     - 47.57
-     - -1.16
+     - 9.5
+     - 47.59
+     - -1.22
 
 Misses
 ------
