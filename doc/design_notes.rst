@@ -630,3 +630,27 @@ extracted, at the sign-off corners, and from ``signoff sim crossings/ldo_crossin
   current fell from 24.2 to 19.7 uA. The worst phase margin rose from 56.6 to 57.9 deg and the
   held one from 39.4 to 40.8 deg. Output error is +0.94 % at 3 sigma (ss_cold, 85 C, 1.62 V,
   0.5 mA), noise 127 uVrms, NCC margin 19.3 dB, ncg_ugf_ratio 0.949, and every other row holds.
+
+NCC input hold
+--------------
+
+Figures in this section are from ``signoff sim signoff/ldo.toml wake ncc_settle --corner ss_cold``
+and ``signoff sim signoff/ldo.toml loop --corner ff_hot --at iload=0.0005 --at ncg=0``, with
+ldo_core extracted, and from a copy of the wake deck run again with its waveforms written.
+
+- **The hold did not hold at ss_cold.** At 5 mA the NCC input was 101 mV off its bias at the PG
+  edge. The gate falls by about 1.5 V late in the soft start, and through CC that pulls about
+  1.5 pC out of the held node. vcm fell to 0.09 V and came back only at the 0.5 uA of XMV0, about
+  0.4 V/us. The hold switches, 1 um wide with about 0.7 V of drive at mid-rail and -20 C, also
+  let ni lag vcm by 50 to 100 mV while it recovered. ni was then released 40 to 50 mV low and
+  went back through XMK alone, which takes over 100 us.
+- **Fix.** The hold switches are 4 um wide and XMV0 feeds the bias diode four times the current
+  (XMV1 3.5 um wide, so that vcm sits about 15 mV higher and the NCC tail keeps 59 mV at ss and
+  85 C). Wider switches alone gave 62 mV, more current alone 46 mV, and both 7.0 mV. The NCC
+  input's distance at PG is now the project row ncc_input_at_pg (at most 20 mV at 5 mA, every
+  corner).
+- **What it costs.** The ground current rises by about 2.5 uA. The stiffer vcm turns CC into a
+  plainer capacitor on the gate while the input is held, so the held margin fell from 40.8 to
+  34.7 deg (ff_hot, 0.5 mA, against 30), and K at ff_hot rose from 2.06 to 2.19 (model_ncc_gain,
+  1.6 to 2.4). A 3 um diode, with vcm 35 mV higher, starved XMKB and left the input 90 mV off its
+  bias 190 us after a load change at ss_cold (ncc_input_settled); at 3.5 um it reads 0.7 mV.
