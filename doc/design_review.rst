@@ -386,8 +386,10 @@ and the preset's power-down hold.
      - low
      - Stiffen vcm (a capacitor or a follower) and give the hold a switch that conducts at
        mid-rail at 1.62 V, -20 C.
-     - wake prints ncc_in_dev_mv at PG: 108 mV at ss_cold, 5 mA, and at most 2.2 mV at the other
-       corners. Not fixed; listed (ncc_hold_ss_cold).
+     - Project row ncc_input_at_pg (at most 20 mV at the PG edge, 5 mA, every corner). The hold
+       switches are four times wider and the input bias diode gets four times the current.
+       Before: 108 mV at ss_cold. After: 7.0 mV at ss_cold and 6.5 mV at ff_hot
+       (``signoff sim signoff/ldo.toml wake``, extracted core). Passes.
    * - P1
      - The comment above the large-error pull-down still said it acted only with the boost.
      - low

@@ -29,74 +29,74 @@ tt
      - UGF error, %
      - Status
    * - 0.5
-     - 1158.83
-     - 60.81
-     - 1151.37
-     - 61.52
-     - 0.65
+     - 1157.30
+     - 60.98
+     - 1149.43
+     - 61.72
+     - 0.68
      - met
    * - 1
-     - 1600.53
-     - 65.26
-     - 1592.35
-     - 65.76
-     - 0.51
+     - 1598.83
+     - 65.47
+     - 1590.57
+     - 66.00
+     - 0.52
      - met
    * - 1.5
-     - 1956.80
-     - 67.30
-     - 1944.13
-     - 67.68
-     - 0.65
+     - 1955.52
+     - 67.53
+     - 1943.33
+     - 67.95
+     - 0.63
      - met
    * - 2
-     - 2260.85
-     - 68.54
-     - 2241.71
-     - 68.90
-     - 0.85
+     - 2260.36
+     - 68.78
+     - 2242.36
+     - 69.17
+     - 0.80
      - met
    * - 2.5
-     - 2527.60
-     - 69.43
-     - 2500.98
-     - 69.79
-     - 1.06
+     - 2528.10
+     - 69.68
+     - 2503.28
+     - 70.05
+     - 0.99
      - met
    * - 3
-     - 2765.33
-     - 70.14
-     - 2730.94
-     - 70.52
-     - 1.26
+     - 2766.91
+     - 70.38
+     - 2734.87
+     - 70.76
+     - 1.17
      - met
    * - 3.5
-     - 2979.29
-     - 70.75
-     - 2937.38
-     - 71.17
-     - 1.43
+     - 2981.95
+     - 70.99
+     - 2942.80
+     - 71.39
+     - 1.33
      - met
    * - 4
-     - 3172.99
-     - 71.31
-     - 3123.89
-     - 71.77
-     - 1.57
+     - 3176.67
+     - 71.54
+     - 3130.62
+     - 71.98
+     - 1.47
      - met
    * - 4.5
-     - 3349.04
-     - 71.85
-     - 3293.04
-     - 72.34
-     - 1.70
+     - 3353.68
+     - 72.07
+     - 3300.90
+     - 72.53
+     - 1.60
      - met
    * - 5
-     - 3509.17
-     - 73.03
-     - 3446.80
-     - 72.91
-     - 1.81
+     - 3514.68
+     - 73.24
+     - 3455.59
+     - 73.08
+     - 1.71
      - met
 
 ss_cold
@@ -113,74 +113,74 @@ ss_cold
      - UGF error, %
      - Status
    * - 0.5
-     - 1205.92
-     - 63.22
-     - 1204.13
-     - 63.67
-     - 0.15
+     - 1203.28
+     - 63.44
+     - 1203.07
+     - 63.88
+     - 0.02
      - met
    * - 1
-     - 1679.01
-     - 67.04
-     - 1672.33
-     - 67.34
-     - 0.40
+     - 1676.61
+     - 67.32
+     - 1672.11
+     - 67.60
+     - 0.27
      - met
    * - 1.5
-     - 2048.66
-     - 68.95
-     - 2033.93
-     - 69.24
-     - 0.72
+     - 2047.44
+     - 69.25
+     - 2035.57
+     - 69.50
+     - 0.58
      - met
    * - 2
-     - 2353.77
-     - 70.32
-     - 2330.54
-     - 70.65
-     - 1.00
+     - 2354.05
+     - 70.62
+     - 2334.16
+     - 70.89
+     - 0.85
      - met
    * - 2.5
-     - 2611.61
-     - 71.49
-     - 2580.25
-     - 71.87
-     - 1.22
+     - 2613.40
+     - 71.78
+     - 2585.58
+     - 72.09
+     - 1.08
      - met
    * - 3
-     - 2831.74
-     - 72.61
-     - 2792.91
-     - 73.04
-     - 1.39
+     - 2834.89
+     - 72.88
+     - 2799.63
+     - 73.24
+     - 1.26
      - met
    * - 3.5
-     - 3020.02
-     - 73.73
-     - 2974.30
-     - 74.21
-     - 1.54
+     - 3024.32
+     - 73.99
+     - 2982.08
+     - 74.38
+     - 1.42
      - met
    * - 4
-     - 3180.14
-     - 75.48
-     - 3128.06
-     - 75.42
-     - 1.66
+     - 3185.36
+     - 75.72
+     - 3136.61
+     - 75.57
+     - 1.55
      - met
    * - 4.5
-     - 3314.52
-     - 76.72
-     - 3256.49
-     - 76.69
-     - 1.78
+     - 3320.45
+     - 76.94
+     - 3265.56
+     - 76.82
+     - 1.68
      - met
    * - 5
-     - 3424.12
-     - 78.06
-     - 3360.85
-     - 78.06
-     - 1.88
+     - 3430.54
+     - 78.27
+     - 3370.20
+     - 78.18
+     - 1.79
      - met
 
 ff_hot
@@ -197,74 +197,74 @@ ff_hot
      - UGF error, %
      - Status
    * - 0.5
-     - 1102.57
-     - 57.10
-     - 1094.61
-     - 57.90
-     - 0.73
+     - 1101.34
+     - 57.24
+     - 1092.69
+     - 58.06
+     - 0.79
      - met
    * - 1
-     - 1493.00
-     - 62.64
-     - 1485.78
-     - 63.21
-     - 0.49
+     - 1491.35
+     - 62.81
+     - 1483.70
+     - 63.40
+     - 0.52
      - met
    * - 1.5
-     - 1813.95
-     - 65.22
-     - 1804.45
-     - 65.65
+     - 1812.32
+     - 65.41
+     - 1802.72
+     - 65.88
      - 0.53
      - met
    * - 2
-     - 2092.28
-     - 66.77
-     - 2078.58
-     - 67.12
-     - 0.66
+     - 2090.95
+     - 66.97
+     - 2077.60
+     - 67.36
+     - 0.64
      - met
    * - 2.5
-     - 2340.40
-     - 67.82
-     - 2321.14
-     - 68.15
-     - 0.83
+     - 2339.59
+     - 68.04
+     - 2321.22
+     - 68.39
+     - 0.79
      - met
    * - 3
-     - 2565.07
-     - 68.60
-     - 2539.67
-     - 68.93
-     - 1.00
+     - 2564.91
+     - 68.82
+     - 2540.94
+     - 69.17
+     - 0.94
      - met
    * - 3.5
-     - 2770.72
-     - 69.22
-     - 2738.80
-     - 69.55
-     - 1.17
+     - 2771.30
+     - 69.44
+     - 2741.33
+     - 69.79
+     - 1.09
      - met
    * - 4
-     - 2960.35
-     - 69.73
-     - 2921.90
-     - 70.09
-     - 1.32
+     - 2961.73
+     - 69.95
+     - 2925.65
+     - 70.32
+     - 1.23
      - met
    * - 4.5
-     - 3136.10
-     - 70.18
-     - 3091.21
-     - 70.57
-     - 1.45
+     - 3138.28
+     - 70.40
+     - 3096.11
+     - 70.78
+     - 1.36
      - met
    * - 5
-     - 3299.63
-     - 70.58
-     - 3248.47
-     - 71.00
-     - 1.57
+     - 3302.60
+     - 70.79
+     - 3254.42
+     - 71.20
+     - 1.48
      - met
 
 Output noise
@@ -304,7 +304,7 @@ each from a .noise run of the blocks, and the divider's thermal noise, integrate
    * - ss_cold
      - 0.5
      - 111.3
-     - 111.2
+     - 111.3
      - 3062
      - 309
      - 160
@@ -315,7 +315,7 @@ each from a .noise run of the blocks, and the divider's thermal noise, integrate
      - 96.3
      - 3061
      - 309
-     - 153
+     - 154
      - met
    * - ff_hot
      - 0.5
@@ -359,9 +359,9 @@ held node's current per volt of VIN. The specification sets no limit.
      - 26.2
      - 6.7
      - -1.0
-     - 27.6
+     - 27.7
      - 46.17
-     - -0.78
+     - -0.77
    * - tt
      - 5
      - 65.8
@@ -379,7 +379,7 @@ held node's current per volt of VIN. The specification sets no limit.
      - -0.7
      - 26.7
      - 44.65
-     - -0.55
+     - -0.54
    * - ss_cold
      - 5
      - 63.8
@@ -395,9 +395,9 @@ held node's current per volt of VIN. The specification sets no limit.
      - 27.9
      - 8.2
      - -1.4
-     - 28.7
+     - 28.8
      - 47.91
-     - -1.15
+     - -1.14
    * - ff_hot
      - 5
      - 67.7

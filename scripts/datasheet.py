@@ -710,7 +710,6 @@ def printed_figures(spec):
     highest_held = printed_extreme(spec / "loop", "q", max, held)
     step = printed_extreme(spec / "load_step", "step_vout_min_mv", min)
     release = printed_extreme(spec / "load_step", "release_vout_max_mv", max)
-    ncc = printed_extreme(spec / "wake", "ncc_in_dev_mv", max)
     lines = [
         ["Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71)", f"{flat[0][0]:.2f} to {flat[1][0]:.2f}",
          "tt, 0.5 mA, both VIN", "loop"],
@@ -719,7 +718,6 @@ def printed_figures(spec):
         ["lowest VOUT on the 0.5 to 5 mA step in 50 ns", f"{step[0]:.0f} mV", folder_place(step[1]), "load_step"],
         ["highest VOUT on the release, 5 to 0.5 mA in 50 ns", f"{release[0]:.0f} mV", folder_place(release[1]),
          "load_step"],
-        ["NCC input's distance from its bias at the PG edge", f"{ncc[0]:.0f} mV", folder_place(ncc[1]), "wake"],
     ]
     for line in lines:
         line.append(bench_netlist(spec / line[3]))
