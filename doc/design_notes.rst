@@ -429,42 +429,6 @@ The script then times the final database one corner at a time in OpenROAD (flow/
 corner's Liberty, the SDC with its derate and the flow's SPEF), and ``ldo_meas.flow_report``
 reads those reports and the detailed router's metrics and violation list.
 
-Loop model
-----------
-
-The loop model (``model/ldo_model.py``) is a nodal matrix G + sC over n1, the gate, the pass
-drain, VOUT, VFB and the NCC output, with one more node for each pole of a block's lag. Stage 1
-is a transconductance from VFB into n1 with its output conductance and capacitance, stage 2 one
-from n1 into the gate, and the pass device one from the gate into its drain with Cgd. The NCC is
-a transconductance from the gate into its output node, whose admittance is that of its triode
-load, and CN joins that node to the gate. Cm, the 1 nF load, the divider with C_ff and the
-extracted wiring between these nodes complete it. The loop gain is found by Tian's method at the
-same cut as the loop bench (between the pass drain and VOUT), from the same two probe runs solved
-on the matrix.
-
-Every parameter comes from the model bench (``model/bench.py``, the command bench ``model``),
-which runs at each corner and load:
-
-- loop.sp under the run's netlist (ldo_core extracted), with the operating point of the loop's
-  nodes printed and a .noise of VOUT and a .ac from VIN added, for the transistor figures;
-- a deck of ldo_ea, ldo_ncc, ldo_pass and ldo_bias as schematic, with the extraction's wiring
-  capacitors placed on their inner nets, in which n1, the gate, VOUT and VFB are held by sources
-  at the loop's operating point. Driving one held node at a time in .ac gives every stage's
-  admittances from the currents into the others, and the NCC's open output gives K and its
-  output impedance. Cm, CN and the divider sit on nodes of their own in the same deck;
-- two .noise runs of that deck, for the EA's input-referred noise and for stage 2's noise current
-  into the held gate.
-
-Lags are fitted to the measured admittances: two poles and a zero for stage 1 from 0.1 to
-10 MHz, a pole and a zero for stage 2 and for the NCC (above 0.5 MHz, clear of its input
-coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz. The DC error is
-(VREF + offset) (1 + R_top / R_bottom), where the offset is the stage-1 current into n1 with VFB
-at VREF, divided by gm1. n1 sits where the loop holds it, so the offset carries stage 1's finite
-gain as well as its systematic offset.
-
-Figures from ``make model``, which runs ``signoff sim signoff/ldo.toml model -j 3`` (extracted
-core, each corner at its own VIN):
-
 .. list-table::
    :header-rows: 1
 
@@ -519,58 +483,100 @@ wraps, and a reset that ignores the released sets.
   edge where set_bias rises. This is the sequencer's intended behaviour, and the test now
   expects it.
 
+Loop model
+----------
+
+The loop model (``model/ldo_model.py``) is a nodal matrix G + sC over n1, the gate, the pass
+drain, VOUT, VFB and the NCC output, with one more node for each pole of a block's lag. Stage 1
+is a transconductance from VFB into n1 with its output conductance and capacitance, stage 2 one
+from n1 into the gate, and the pass device one from the gate into its drain with Cgd. The NCC is
+a transconductance from the gate into its output node, whose admittance is that of its triode
+load, and CN joins that node to the gate. Cm, the 1 nF load, the divider with C_ff and the
+extracted wiring between these nodes complete it. The loop gain is found by Tian's method at the
+same cut as the loop bench (between the pass drain and VOUT), from the same two probe runs solved
+on the matrix.
+
+Every parameter comes from the model bench (``model/bench.py``, the command bench ``model``),
+which runs at each corner and load:
+
+- loop.sp under the run's netlist (ldo_core extracted), with the operating point of the loop's
+  nodes printed and a .noise of VOUT and a .ac from VIN added, for the transistor figures;
+- a deck of ldo_ea, ldo_ncc, ldo_pass and ldo_bias as schematic, with the extraction's wiring
+  capacitors placed on their inner nets, in which n1, the gate, VOUT and VFB are held by sources
+  at the loop's operating point. Driving one held node at a time in .ac gives every stage's
+  admittances from the currents into the others, and the NCC's open output gives K and its
+  output impedance. Cm, CN and the divider sit on nodes of their own in the same deck;
+- two .noise runs of that deck, for the EA's input-referred noise and for stage 2's noise current
+  into the held gate.
+
+Lags are fitted to the measured admittances: two poles and a zero for stage 1 from 0.1 to
+10 MHz, a pole and a zero for stage 2 and for the NCC (above 0.5 MHz, clear of its input
+coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz. The DC error is
+(VREF + offset) (1 + R_top / R_bottom), where the offset is the stage-1 current into n1 with VFB
+at VREF, divided by gm1. n1 sits where the loop holds it, so the offset carries stage 1's finite
+gain as well as its systematic offset.
+
+Figures from ``signoff sim signoff/ldo.toml model -j 2`` (extracted core, each corner at its own
+VIN), on the design with the 560 um pass device, the 1 uA pull-up and the stiffer NCC input bias
+of the sections below:
+
+.. list-table::
+   :header-rows: 1
+
    * - Corner, load
      - UGF, MHz, model / transistors
      - PM, deg, model / transistors
      - Q, model / transistors
      - Noise, uVrms, model / transistors
    * - tt, 0.5 mA
-     - 1.647 / 1.634
-     - 58.6 / 59.6
-     - 0.83 / 0.80
-     - 136.7 / 136.0
+     - 1.157 / 1.149
+     - 61.0 / 61.7
+     - 0.72 / 0.70
+     - 127.5 / 127.3
    * - tt, 5 mA
-     - 3.666 / 3.596
-     - 73.2 / 73.3
+     - 3.515 / 3.456
+     - 73.2 / 73.1
      - 0.59 / 0.59
-     - 114.4 / 114.3
+     - 111.8 / 111.5
    * - ss_cold, 0.5 mA
-     - 1.639 / 1.629
-     - 60.8 / 61.5
-     - 0.79 / 0.77
-     - 120.9 / 120.4
+     - 1.203 / 1.203
+     - 63.4 / 63.9
+     - 0.69 / 0.68
+     - 111.3 / 111.3
    * - ss_cold, 5 mA
-     - 3.428 / 3.361
-     - 79.6 / 79.8
-     - 0.52 / 0.52
-     - 98.0 / 97.9
+     - 3.431 / 3.370
+     - 78.3 / 78.2
+     - 0.54 / 0.54
+     - 96.5 / 96.3
    * - ff_hot, 0.5 mA
-     - 1.639 / 1.626
-     - 55.4 / 56.6
-     - 0.88 / 0.85
-     - 155.9 / 155.2
+     - 1.101 / 1.093
+     - 57.2 / 58.1
+     - 0.77 / 0.75
+     - 148.4 / 148.0
    * - ff_hot, 5 mA
-     - 3.545 / 3.483
-     - 71.0 / 71.0
-     - 0.62 / 0.61
-     - 131.7 / 131.6
+     - 3.303 / 3.254
+     - 70.8 / 71.2
+     - 0.63 / 0.61
+     - 128.3 / 127.9
 
-The UGF error (model_ugf_error) is 0.6 to 2.0 %, against 15 %. The DC loop gain agrees within
-0.13 dB and VOUT within 0.01 mV. The model is high by 0.6 to 2.0 % in UGF, more so at 5 mA, and
-low in phase margin by 0.7 to 1.2 deg at 0.5 mA and by under 0.2 deg at 5 mA. The fitted lags
-carry that difference: the same block data used as measured admittances at every frequency,
+The UGF error (model_ugf_error) is 0.02 to 1.8 %, against 15 %, and the DC loop gain agrees within
+0.13 dB. The model is high in UGF, more so at 5 mA, and low in phase margin by 0.4 to 0.8 deg at
+0.5 mA. Before those changes (480 um pass device, 4 uA pull-up) the same bench gave 0.6 to
+2.0 %, with the table's tt, 0.5 mA line at 1.647 / 1.634 MHz and 58.6 / 59.6 deg. The fitted lags
+carry the difference: the same block data used as measured admittances at every frequency,
 instead of fitted lags, gave 1.636 against 1.634 MHz and 59.3 against 59.6 deg at tt and 0.5 mA
-(a one-off script on the bench's files, not kept). The bench also compares the supply
-rejection at 1 kHz and 1 MHz with a .ac from VIN of the transistor loop: 46.2 against 46.2 dB and
--1.5 against -1.2 dB at tt and 0.5 mA. On the schematic core (``--schematic``, tt, 0.5 mA) the
-model gives 1.782 against 1.732 MHz (2.9 %) and 61.7 against 62.6 deg. doc/model_sweeps.rst holds
-the model over load, its noise and its supply rejection (``make model-sweeps``).
+on the earlier design (a one-off script on the bench's files, not kept). The bench also compares
+the supply rejection at 1 kHz and 1 MHz with a .ac from VIN of the transistor loop: 46.2 against
+46.2 dB and -1.0 against -0.8 dB at tt and 0.5 mA. On the schematic core (``--schematic``, tt,
+0.5 mA, earlier design) the model gave 1.782 against 1.732 MHz (2.9 %) and 61.7 against
+62.6 deg. doc/model_sweeps.rst holds the model over load, its noise and its supply rejection
+(``make model-sweeps``).
 
 The model's K row (model_ncc_gain) holds the NCC's gain at 1 MHz, from ldo_ncc's own .ac in the
 block deck, between 1.6 and 2.4, the window of the drawn core's ncc_gain row. K - 1 sets the
 negative part of CN, so 1.6 keeps at least 0.6 of the cancellation designed at K = 2, and 2.4
-raises the NCC's local loop by 1.6 dB over K = 2 against its 17.4 dB of margin. It reads 1.91 to
-2.06. The planted fault ncc_triode_halved draws the NCC's triode load at twice the width of its
+raises the NCC's local loop by 1.6 dB over K = 2 against its margin of about 18 dB. It reads 2.00 to
+2.19 (1.91 to 2.06 before the NCC input bias was made stiffer). The planted fault ncc_triode_halved draws the NCC's triode load at twice the width of its
 replica; K then reads 0.87 to 0.92 at every corner and both loads (``signoff run
 signoff/ldo.toml --only =spec --items=model_ncc_gain`` on a patched copy, old layout). The row
 reads the schematic ldo_ncc of the block deck, so the fault needs no layout build.
