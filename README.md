@@ -9,7 +9,10 @@ the Miller capacitor can be cut back for the same phase margin.
 Every analog block is hand-written SPICE on sg13_hv devices, rppd resistors and MIM capacitors,
 with junction areas. ldo_core (the error amplifier, the negative-capacitance amplifier, Cm and CN)
 is drawn (see Layout below), and every bench that instantiates it simulates its extraction. The
-other blocks are simulated as schematic with estimated wire loads.
+other blocks are simulated as schematic with estimated wire loads. A Python model of the loop
+(model/ldo_model.py) takes its parameters from block simulations at each corner and is compared
+with the transistors. The sequencer has a self-checking testbench around a Python reference and
+is routed by the kit's stock OpenROAD flow (flow/).
 
 The [datasheet](doc/datasheet.md) holds the results, the main curves and the limits known today,
 written from the last signoff run.
@@ -174,9 +177,10 @@ empty HOME, took 923 s on 8 cores.
 
 `signoff` is a required tool, installed on the machine and never part of this project. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which CI prints. ngspice 45, Icarus Verilog
-and the IHP SG13G2 kit under $PDK_ROOT are required as well; `.ci/run` installs the Python
-packages in requirements.txt.
+everything that failed is listed in signoff/pending, which CI prints. ngspice 45, Icarus Verilog,
+KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (platform ihp-sg13g2) and
+the IHP SG13G2 kit under $PDK_ROOT are required as well; `.ci/run` checks that they are there and
+installs the Python packages in requirements.txt.
 
 The gm/ID plots in doc/plots are drawn by `make gmid-plots`, which needs matplotlib. The layout
 plot is drawn by `make layout-plot` with KLayout.
