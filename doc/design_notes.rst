@@ -660,3 +660,28 @@ ldo_core extracted, and from a copy of the wake deck run again with its waveform
   34.7 deg (ff_hot, 0.5 mA, against 30), and K at ff_hot rose from 2.06 to 2.19 (model_ncc_gain,
   1.6 to 2.4). A 3 um diode, with vcm 35 mV higher, starved XMKB and left the input 90 mV off its
   bias 190 us after a load change at ss_cold (ncc_input_settled); at 3.5 um it reads 0.7 mV.
+
+Cascodes at ss, 85 C and fast passives
+--------------------------------------
+
+``make crossings`` on the design above ran the new row stage1_headroom_slow_hot at every
+crossing with its own 85 C, so ss_fastrc became slow transistors at 85 C with fast resistors
+and capacitors. The constant-gm bias then runs about 25 % above its ss_hot current (gm1 40
+against 32 uS), and at 1.62 V and 5 mA the left cascodes read -22.8 mV with the boost on and the
+right cascode -0.7 mV with it off (``signoff sim crossings/ldo_crossings.toml headroom --corner
+ss_fastrc --at temp=85 --at vdd=1.62 --at iload=0.005``, schematic copy of the core).
+
+- **Left cascode, boost on.** The mirror diode's Vsg at boost current pulled d1 down. The mirror
+  went from 4 to 8 um (L stays 3 um): the boost case rose to 8.8 mV, then limited by the right
+  cascode.
+- **Right cascode.** n1 sits one Vsg of XMG below VIN, and XMG carries about 10 uA at 5 mA. XMG
+  went from 12 to 24 um, and the two cases read 99.8 and 125.2 mV. XMG wider alone left the boost
+  case at -23.1 mV, so both changes stay.
+- **Preset after the wider XMG.** XMPA is a replica of XMG for the n1 preset. Left at 16 um it
+  clamped n1 too low for the wider XMG, and the light wake overshot by 31.7 mV at ff_hot
+  (wake_overshoot_light, 24 mV). Half XMPA's current gave 7.1 mV but left 30.4 deg of held
+  margin against 30. XMPA went to 32 um, back to a sixteenth of XMG's light-load density: 18.2 mV
+  and 35.0 deg.
+- **Effect elsewhere** (``signoff sim`` of every bench, extracted core): phase margin 56.7 deg
+  at worst, undershoot 46.2 mV, output error +0.82 % at 3 sigma, noise 121.9 uVrms, NCC margin
+  17.4 dB, ncg_ugf_ratio 0.956, model_ugf_error 2.2 %, stage1_headroom 68.8 mV.
