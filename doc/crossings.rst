@@ -5,8 +5,9 @@ This file is written by ``make crossings`` (scripts/crossings.py) and is not edi
 Each block's shortest bench ran once, outside CI, at corners that the sign-off corners do
 not pair (crossings/ldo_crossings.toml), each at VIN of 1.62 and 1.98 V. Benches that
 instantiate ldo_core simulate its extraction; the others, and the headroom bench's own copy
-of the core, are schematic. Rows that sweep temperature themselves (output_error and the
-power-down rows) run at -20 and 85 C at each crossing. The crossings are:
+of the core, are schematic. Rows that set the temperature themselves (output_error, the
+power-down rows and stage1_headroom_slow_hot) keep it at each crossing, so ss_fastrc also
+covers slow transistors at 85 C with fast resistors and capacitors. The crossings are:
 
 - ss_hot: slow transistors at 85 C, slow resistors and capacitors
 - ff_cold: fast transistors at -20 C, fast resistors and capacitors
@@ -33,7 +34,7 @@ signoff's own, as it printed it.
      - bias_start (N=0)
      - ss_hot
      - constant-gm bias: enable to within 10% of its final current, from a transient
-     - 0.63138 us
+     - 0.63221 us
      - at most 1
      - ss_hot vdd=1.98
      - met on the schematic
@@ -41,15 +42,15 @@ signoff's own, as it printed it.
      - bias_start (N=0)
      - ff_cold
      - constant-gm bias: enable to within 10% of its final current, from a transient
-     - 0.50963 us
+     - 0.50807 us
      - at most 1
-     - ff_cold vdd=1.62
+     - ff_cold vdd=1.98
      - met on the schematic
    * - ldo_bias and the NCC bias
      - bias_start (N=0)
      - ss_fastrc
      - constant-gm bias: enable to within 10% of its final current, from a transient
-     - 0.50032 us
+     - 0.5005 us
      - at most 1
      - ss_fastrc vdd=1.98
      - met on the schematic
@@ -57,7 +58,7 @@ signoff's own, as it printed it.
      - bias_start (N=0)
      - ff_slowrc
      - constant-gm bias: enable to within 10% of its final current, from a transient
-     - 0.63879 us
+     - 0.63977 us
      - at most 1
      - ff_slowrc vdd=1.98
      - met on the schematic
@@ -65,9 +66,9 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ss_hot
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 0 %
+     - 0.00058336 %
      - at least -2, at most 2
-     - ss_hot vdd=1.62
+     - ss_hot vdd=1.98
      - met on the schematic
    * - ldo_bias after a VIN dip
      - vin_dip (N=0)
@@ -81,7 +82,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ff_cold
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 8.3337e-05 %
+     - 0.00033334 %
      - at least -2, at most 2
      - ff_cold vdd=1.62
      - met on the schematic
@@ -97,7 +98,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ss_fastrc
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 0 %
+     - 8.3336e-05 %
      - at least -2, at most 2
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -105,7 +106,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ss_fastrc
      - bias diode current (0.5 uA unit at tt) at the end of the VIN dip run, with no new EN edge
-     - 0.53005 uA
+     - 0.53004 uA
      - at least 0.1
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -113,7 +114,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ff_slowrc
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 0.00025001 %
+     - 0.00041667 %
      - at least -2, at most 2
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -121,7 +122,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ff_slowrc
      - bias diode current (0.5 uA unit at tt) at the end of the VIN dip run, with no new EN edge
-     - 0.48443 uA
+     - 0.48442 uA
      - at least 0.1
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -161,87 +162,111 @@ signoff's own, as it printed it.
      - headroom (N=0)
      - ss_hot
      - smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core
-     - 24.226 mV
+     - 59.264 mV
      - at least 50
      - ss_hot iload=0.005 ncg=1 vdd=1.62
-     - missed on the schematic
+     - met on the schematic
    * - ldo_ea stage 1 and the NCC tail
      - headroom (N=0)
      - ss_hot
-     - -
-     - -
-     - -
-     - -
-     - signoff sim ended with exit 1
+     - stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation
+     - 59.264 mV
+     - at least 50
+     - ss_hot iload=0.005 ncg=1 temp=85 vdd=1.62
+     - met on the schematic
    * - ldo_ea stage 1 and the NCC tail
      - headroom (N=0)
      - ff_cold
      - smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core
-     - 76.919 mV
+     - 77.095 mV
      - at least 50
-     - ff_cold iload=0.005 ncg=0 vdd=1.62
+     - ff_cold iload=0.0005 ncg=0 vdd=1.62
+     - met on the schematic
+   * - ldo_ea stage 1 and the NCC tail
+     - headroom (N=0)
+     - ff_cold
+     - stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation
+     - 69.894 mV
+     - at least 50
+     - ff_cold iload=0.005 ncg=1 temp=85 vdd=1.62
      - met on the schematic
    * - ldo_ea stage 1 and the NCC tail
      - headroom (N=0)
      - ss_fastrc
      - smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core
-     - 55.868 mV
+     - 78.675 mV
      - at least 50
      - ss_fastrc iload=0.005 ncg=1 vdd=1.62
      - met on the schematic
    * - ldo_ea stage 1 and the NCC tail
      - headroom (N=0)
+     - ss_fastrc
+     - stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation
+     - 59.264 mV
+     - at least 50
+     - ss_fastrc iload=0.005 ncg=1 temp=85 vdd=1.62
+     - met on the schematic
+   * - ldo_ea stage 1 and the NCC tail
+     - headroom (N=0)
      - ff_slowrc
      - smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core
-     - 61.763 mV
+     - 69.894 mV
      - at least 50
      - ff_slowrc iload=0.005 ncg=1 vdd=1.62
+     - met on the schematic
+   * - ldo_ea stage 1 and the NCC tail
+     - headroom (N=0)
+     - ff_slowrc
+     - stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation
+     - 69.894 mV
+     - at least 50
+     - ff_slowrc iload=0.005 ncg=1 temp=85 vdd=1.62
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ss_hot
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.36044 %
+     - 0.79319 %
      - at least -2, at most 2
-     - ss_hot iload=0.0005 temp=-20 vdd=1.98, 3sigma of 5 samples
+     - ss_hot iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ff_cold
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.36517 %
+     - 0.7913 %
      - at least -2, at most 2
-     - ff_cold iload=0.0005 temp=-20 vdd=1.98, 3sigma of 5 samples
+     - ff_cold iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ss_fastrc
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.36809 %
+     - 0.78759 %
      - at least -2, at most 2
-     - ss_fastrc iload=0.0005 temp=-20 vdd=1.98, 3sigma of 5 samples
+     - ss_fastrc iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ff_slowrc
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.35764 %
+     - 0.79768 %
      - at least -2, at most 2
-     - ff_slowrc iload=0.0005 temp=-20 vdd=1.98, 3sigma of 5 samples
+     - ff_slowrc iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_core loop
      - loop (N=0)
      - ss_hot
      - loop phase margin from 0.5 to 5 mA
-     - 60.467 deg
+     - 61.273 deg
      - at least 50
-     - ss_hot iload=0.0005 vdd=1.98
+     - ss_hot iload=0.0005 vdd=1.62
      - met on the schematic
    * - ldo_core loop
      - loop (N=0)
      - ss_hot
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 46.711 deg
+     - 40.009 deg
      - at least 30
      - ss_hot iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -249,7 +274,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_cold
      - loop phase margin from 0.5 to 5 mA
-     - 58.12 deg
+     - 57.431 deg
      - at least 50
      - ff_cold iload=0.0005 vdd=1.98
      - met on the schematic
@@ -257,7 +282,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_cold
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 39.262 deg
+     - 34.584 deg
      - at least 30
      - ff_cold iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -265,7 +290,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ss_fastrc
      - loop phase margin from 0.5 to 5 mA
-     - 57.664 deg
+     - 57.339 deg
      - at least 50
      - ss_fastrc iload=0.0005 vdd=1.62
      - met on the schematic
@@ -273,7 +298,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ss_fastrc
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 40.648 deg
+     - 35.345 deg
      - at least 30
      - ss_fastrc iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -281,7 +306,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_slowrc
      - loop phase margin from 0.5 to 5 mA
-     - 60.819 deg
+     - 61.33 deg
      - at least 50
      - ff_slowrc iload=0.0005 vdd=1.98
      - met on the schematic
@@ -289,7 +314,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_slowrc
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 46.071 deg
+     - 39.377 deg
      - at least 30
      - ff_slowrc iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -297,7 +322,7 @@ signoff's own, as it printed it.
      - ncc_loop (N=3)
      - ss_hot
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 20.465 dB
+     - 18.247 dB
      - at least 3
      - ss_hot iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
@@ -305,23 +330,23 @@ signoff's own, as it printed it.
      - ncc_loop (N=3)
      - ff_cold
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 22.33 dB
+     - 20.095 dB
      - at least 3
-     - ff_cold iload=0.0005 vdd=1.98 sample 3
+     - ff_cold iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
    * - ldo_core NCC local loop
      - ncc_loop (N=3)
      - ss_fastrc
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 21.589 dB
+     - 19.4 dB
      - at least 3
-     - ss_fastrc iload=0.0005 vdd=1.98 sample 3
+     - ss_fastrc iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
    * - ldo_core NCC local loop
      - ncc_loop (N=3)
      - ff_slowrc
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 20.67 dB
+     - 18.627 dB
      - at least 3
      - ff_slowrc iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
@@ -329,7 +354,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_hot
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 45.423 mV
+     - 49.782 mV
      - at most 200
      - ss_hot vdd=1.62
      - met on the schematic
@@ -337,7 +362,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_hot
      - the same load step, stretch limit
-     - 45.423 mV
+     - 49.782 mV
      - at most 150
      - ss_hot vdd=1.62
      - met on the schematic (stretch)
@@ -345,7 +370,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_cold
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 35.555 mV
+     - 38.214 mV
      - at most 200
      - ff_cold vdd=1.62
      - met on the schematic
@@ -353,7 +378,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_cold
      - the same load step, stretch limit
-     - 35.555 mV
+     - 38.214 mV
      - at most 150
      - ff_cold vdd=1.62
      - met on the schematic (stretch)
@@ -361,7 +386,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_fastrc
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 36.385 mV
+     - 39.295 mV
      - at most 200
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -369,7 +394,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_fastrc
      - the same load step, stretch limit
-     - 36.385 mV
+     - 39.295 mV
      - at most 150
      - ss_fastrc vdd=1.62
      - met on the schematic (stretch)
@@ -377,7 +402,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_slowrc
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 44.277 mV
+     - 48.353 mV
      - at most 200
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -385,7 +410,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_slowrc
      - the same load step, stretch limit
-     - 44.277 mV
+     - 48.353 mV
      - at most 150
      - ff_slowrc vdd=1.62
      - met on the schematic (stretch)
@@ -393,7 +418,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - enable to within 2% of final output at 5 mA
-     - 3.1754 us
+     - 3.2339 us
      - at most 5
      - ss_hot vdd=1.62
      - met on the schematic
@@ -401,7 +426,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 1.6369 us
+     - 1.5784 us
      - at least 0
      - ss_hot vdd=1.62
      - met on the schematic
@@ -409,15 +434,23 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - output overshoot of a wake at 0.5 mA
-     - 8.199 mV
+     - 12.169 mV
      - at most 24
      - ss_hot iload=0.0005 vdd=1.98
      - met on the schematic
    * - ldo_ss and the wake
      - wake (N=0)
+     - ss_hot
+     - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
+     - 4.8097 mV
+     - at most 20
+     - ss_hot vdd=1.98
+     - met on the schematic
+   * - ldo_ss and the wake
+     - wake (N=0)
      - ff_cold
      - enable to within 2% of final output at 5 mA
-     - 2.5326 us
+     - 2.5671 us
      - at most 5
      - ff_cold vdd=1.62
      - met on the schematic
@@ -425,7 +458,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_cold
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 2.2799 us
+     - 2.2454 us
      - at least 0
      - ff_cold vdd=1.62
      - met on the schematic
@@ -433,15 +466,23 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_cold
      - output overshoot of a wake at 0.5 mA
-     - 9.114 mV
+     - 10.85 mV
      - at most 24
      - ff_cold iload=0.0005 vdd=1.98
      - met on the schematic
    * - ldo_ss and the wake
      - wake (N=0)
+     - ff_cold
+     - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
+     - 4.9428 mV
+     - at most 20
+     - ff_cold vdd=1.98
+     - met on the schematic
+   * - ldo_ss and the wake
+     - wake (N=0)
      - ss_fastrc
      - enable to within 2% of final output at 5 mA
-     - 2.5011 us
+     - 2.5424 us
      - at most 5
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -449,7 +490,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_fastrc
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 2.3112 us
+     - 2.2699 us
      - at least 0
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -457,15 +498,23 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_fastrc
      - output overshoot of a wake at 0.5 mA
-     - 9.149 mV
+     - 10.828 mV
      - at most 24
      - ss_fastrc iload=0.0005 vdd=1.98
      - met on the schematic
    * - ldo_ss and the wake
      - wake (N=0)
+     - ss_fastrc
+     - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
+     - 3.695 mV
+     - at most 20
+     - ss_fastrc vdd=1.98
+     - met on the schematic
+   * - ldo_ss and the wake
+     - wake (N=0)
      - ff_slowrc
      - enable to within 2% of final output at 5 mA
-     - 3.1901 us
+     - 3.2513 us
      - at most 5
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -473,7 +522,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_slowrc
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 1.6224 us
+     - 1.5612 us
      - at least 0
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -481,15 +530,23 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_slowrc
      - output overshoot of a wake at 0.5 mA
-     - 8.162 mV
+     - 11.632 mV
      - at most 24
      - ff_slowrc iload=0.0005 vdd=1.98
+     - met on the schematic
+   * - ldo_ss and the wake
+     - wake (N=0)
+     - ff_slowrc
+     - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
+     - 5.6853 mV
+     - at most 20
+     - ff_slowrc vdd=1.98
      - met on the schematic
    * - ldo_pass and the latches in power-down
      - powerdown (N=0)
      - ss_hot
      - power-down input current from VIN at 85 C
-     - 1.4318 nA
+     - 1.6752 nA
      - at most 200
      - ss_hot vdd=1.98
      - met on the schematic
@@ -497,7 +554,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_hot
      - power-down input current from reset at both ends of temperature and VIN
-     - 1.4318 nA
+     - 1.6752 nA
      - at most 200
      - ss_hot temp=85 vdd=1.98
      - met on the schematic
@@ -505,7 +562,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_cold
      - power-down input current from VIN at 85 C
-     - 0.87256 nA
+     - 1.0102 nA
      - at most 200
      - ff_cold vdd=1.98
      - met on the schematic
@@ -513,7 +570,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_cold
      - power-down input current from reset at both ends of temperature and VIN
-     - 6.0638 nA
+     - 7.0797 nA
      - at most 200
      - ff_cold temp=85 vdd=1.98
      - met on the schematic
@@ -521,7 +578,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_fastrc
      - power-down input current from VIN at 85 C
-     - 0.85877 nA
+     - 0.9934 nA
      - at most 200
      - ss_fastrc vdd=1.98
      - met on the schematic
@@ -529,7 +586,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_fastrc
      - power-down input current from reset at both ends of temperature and VIN
-     - 1.4318 nA
+     - 1.6752 nA
      - at most 200
      - ss_fastrc temp=85 vdd=1.98
      - met on the schematic
@@ -537,7 +594,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_slowrc
      - power-down input current from VIN at 85 C
-     - 6.0638 nA
+     - 7.0797 nA
      - at most 200
      - ff_slowrc vdd=1.98
      - met on the schematic
@@ -545,7 +602,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_slowrc
      - power-down input current from reset at both ends of temperature and VIN
-     - 6.0638 nA
+     - 7.0797 nA
      - at most 200
      - ff_slowrc temp=85 vdd=1.98
      - met on the schematic

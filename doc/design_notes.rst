@@ -287,7 +287,8 @@ Crossings
   saturation there (pass margin -10.5 mV), so the loop drives the gate and n1 low and the
   cascode's drain follows. Lowering the cascode bias would give the cascode its margin but
   take the boost sinks at ss_cold below 50 mV (68.5 mV today), so the mend is a wider pass
-  device, which moves the loop and is not made yet. The case is listed.
+  device, which moves the loop. It was made later (see "Pass device and stage-2 pull-up"), and
+  ``make crossings`` on the final design meets every row at every crossing (doc/crossings.rst).
 
 Drawn core
 ----------
