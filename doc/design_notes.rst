@@ -676,13 +676,14 @@ ss_fastrc --at temp=85 --at vdd=1.62 --at iload=0.005``, schematic copy of the c
   went from 4 to 8 um (L stays 3 um): the boost case rose to 8.8 mV, then limited by the right
   cascode.
 - **Right cascode.** n1 sits one Vsg of XMG below VIN, and XMG carries about 10 uA at 5 mA. XMG
-  went from 12 to 24 um, and the two cases read 99.8 and 125.2 mV. XMG wider alone left the boost
-  case at -23.1 mV, so both changes stay.
-- **Preset after the wider XMG.** XMPA is a replica of XMG for the n1 preset. Left at 16 um it
-  clamped n1 too low for the wider XMG, and the light wake overshot by 31.7 mV at ff_hot
+  at 24 um gave 99.8 and 125.2 mV in the two cases, and XMG wider alone left the boost case at
+  -23.1 mV, so both changes are needed.
+- **Q after the wider XMG.** At 24 um XMG's gm at light load rose with its width, and Q at tt,
+  0.5 mA went back to 0.785 (UGF 1.38 MHz). XMG went to 16 um, which still gives the right
+  cascode 66.6 mV at this crossing, and the pull-up to 0.5 uA: Q 0.70 at tt and 0.74 at ff_hot,
+  0.5 mA. A 0.125 uA pull-up gave 0.72 but left VOUT 29 mV high while the NCC input is held.
+- **Preset after the wider XMG.** XMPA is a replica of XMG for the n1 preset. Left at 16 um with
+  XMG at 24 um it clamped n1 too low, and the light wake overshot by 31.7 mV at ff_hot
   (wake_overshoot_light, 24 mV). Half XMPA's current gave 7.1 mV but left 30.4 deg of held
-  margin against 30. XMPA went to 32 um, back to a sixteenth of XMG's light-load density: 18.2 mV
-  and 35.0 deg.
-- **Effect elsewhere** (``signoff sim`` of every bench, extracted core): phase margin 56.7 deg
-  at worst, undershoot 46.2 mV, output error +0.82 % at 3 sigma, noise 121.9 uVrms, NCC margin
-  17.4 dB, ncg_ugf_ratio 0.956, model_ugf_error 2.2 %, stage1_headroom 68.8 mV.
+  margin against 30. XMPA now keeps a sixteenth of XMG's light-load density (22 um for the 16 um
+  XMG): 19.5 mV and 36.5 deg of held margin at ff_hot, 0.5 mA.
