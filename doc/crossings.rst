@@ -66,7 +66,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ss_hot
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 0.00058336 %
+     - 0.0006667 %
      - at least -2, at most 2
      - ss_hot vdd=1.98
      - met on the schematic
@@ -82,7 +82,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ff_cold
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 0.00033334 %
+     - 0.00033335 %
      - at least -2, at most 2
      - ff_cold vdd=1.62
      - met on the schematic
@@ -98,9 +98,9 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ss_fastrc
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 8.3336e-05 %
+     - -8.3336e-05 %
      - at least -2, at most 2
-     - ss_fastrc vdd=1.62
+     - ss_fastrc vdd=1.98
      - met on the schematic
    * - ldo_bias after a VIN dip
      - vin_dip (N=0)
@@ -114,7 +114,7 @@ signoff's own, as it printed it.
      - vin_dip (N=0)
      - ff_slowrc
      - output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip
-     - 0.00041667 %
+     - 0.00041668 %
      - at least -2, at most 2
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -178,7 +178,7 @@ signoff's own, as it printed it.
      - headroom (N=0)
      - ff_cold
      - smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core
-     - 77.095 mV
+     - 77.109 mV
      - at least 50
      - ff_cold iload=0.0005 ncg=0 vdd=1.62
      - met on the schematic
@@ -210,7 +210,7 @@ signoff's own, as it printed it.
      - headroom (N=0)
      - ff_slowrc
      - smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core
-     - 69.894 mV
+     - 69.895 mV
      - at least 50
      - ff_slowrc iload=0.005 ncg=1 vdd=1.62
      - met on the schematic
@@ -218,7 +218,7 @@ signoff's own, as it printed it.
      - headroom (N=0)
      - ff_slowrc
      - stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation
-     - 69.894 mV
+     - 69.895 mV
      - at least 50
      - ff_slowrc iload=0.005 ncg=1 temp=85 vdd=1.62
      - met on the schematic
@@ -226,47 +226,47 @@ signoff's own, as it printed it.
      - accuracy (N=5)
      - ss_hot
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.79319 %
+     - -0.98679 %
      - at least -2, at most 2
-     - ss_hot iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
+     - ss_hot iload=0.005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ff_cold
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.7913 %
+     - -0.9613 %
      - at least -2, at most 2
-     - ff_cold iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
+     - ff_cold iload=0.005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ss_fastrc
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.78759 %
+     - -0.95376 %
      - at least -2, at most 2
-     - ss_fastrc iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
+     - ss_fastrc iload=0.005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_ea, ldo_pass, ldo_div at DC
      - accuracy (N=5)
      - ff_slowrc
      - untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch
-     - 0.79768 %
+     - -0.99685 %
      - at least -2, at most 2
-     - ff_slowrc iload=0.0005 temp=85 vdd=1.62, 3sigma of 5 samples
+     - ff_slowrc iload=0.005 temp=85 vdd=1.62, 3sigma of 5 samples
      - met on the schematic
    * - ldo_core loop
      - loop (N=0)
      - ss_hot
      - loop phase margin from 0.5 to 5 mA
-     - 61.273 deg
+     - 63.408 deg
      - at least 50
-     - ss_hot iload=0.0005 vdd=1.62
+     - ss_hot iload=0.0005 vdd=1.98
      - met on the schematic
    * - ldo_core loop
      - loop (N=0)
      - ss_hot
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 40.009 deg
+     - 40.972 deg
      - at least 30
      - ss_hot iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -274,7 +274,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_cold
      - loop phase margin from 0.5 to 5 mA
-     - 57.431 deg
+     - 58.749 deg
      - at least 50
      - ff_cold iload=0.0005 vdd=1.98
      - met on the schematic
@@ -282,7 +282,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_cold
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 34.584 deg
+     - 35.615 deg
      - at least 30
      - ff_cold iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -290,15 +290,15 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ss_fastrc
      - loop phase margin from 0.5 to 5 mA
-     - 57.339 deg
+     - 58.64 deg
      - at least 50
-     - ss_fastrc iload=0.0005 vdd=1.62
+     - ss_fastrc iload=0.0005 vdd=1.98
      - met on the schematic
    * - ldo_core loop
      - loop (N=0)
      - ss_fastrc
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 35.345 deg
+     - 36.16 deg
      - at least 30
      - ss_fastrc iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -306,7 +306,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_slowrc
      - loop phase margin from 0.5 to 5 mA
-     - 61.33 deg
+     - 63.38 deg
      - at least 50
      - ff_slowrc iload=0.0005 vdd=1.98
      - met on the schematic
@@ -314,7 +314,7 @@ signoff's own, as it printed it.
      - loop (N=0)
      - ff_slowrc
      - loop phase margin with the NCC input held, as in the wake before en_ncg
-     - 39.377 deg
+     - 40.519 deg
      - at least 30
      - ff_slowrc iload=0.0005 ncg=0 vdd=1.98
      - met on the schematic
@@ -322,7 +322,7 @@ signoff's own, as it printed it.
      - ncc_loop (N=3)
      - ss_hot
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 18.247 dB
+     - 18.589 dB
      - at least 3
      - ss_hot iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
@@ -330,7 +330,7 @@ signoff's own, as it printed it.
      - ncc_loop (N=3)
      - ff_cold
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 20.095 dB
+     - 20.672 dB
      - at least 3
      - ff_cold iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
@@ -338,7 +338,7 @@ signoff's own, as it printed it.
      - ncc_loop (N=3)
      - ss_fastrc
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 19.4 dB
+     - 20.01 dB
      - at least 3
      - ss_fastrc iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
@@ -346,7 +346,7 @@ signoff's own, as it printed it.
      - ncc_loop (N=3)
      - ff_slowrc
      - gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample
-     - 18.627 dB
+     - 18.927 dB
      - at least 3
      - ff_slowrc iload=0.0005 vdd=1.98 sample 1
      - met on the schematic
@@ -354,7 +354,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_hot
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 49.782 mV
+     - 57.965 mV
      - at most 200
      - ss_hot vdd=1.62
      - met on the schematic
@@ -362,7 +362,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_hot
      - the same load step, stretch limit
-     - 49.782 mV
+     - 57.965 mV
      - at most 150
      - ss_hot vdd=1.62
      - met on the schematic (stretch)
@@ -370,7 +370,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_cold
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 38.214 mV
+     - 44.345 mV
      - at most 200
      - ff_cold vdd=1.62
      - met on the schematic
@@ -378,7 +378,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_cold
      - the same load step, stretch limit
-     - 38.214 mV
+     - 44.345 mV
      - at most 150
      - ff_cold vdd=1.62
      - met on the schematic (stretch)
@@ -386,7 +386,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_fastrc
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 39.295 mV
+     - 45.831 mV
      - at most 200
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -394,7 +394,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ss_fastrc
      - the same load step, stretch limit
-     - 39.295 mV
+     - 45.831 mV
      - at most 150
      - ss_fastrc vdd=1.62
      - met on the schematic (stretch)
@@ -402,7 +402,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_slowrc
      - undershoot for 0.5 to 1 mA in 50 ns into 1 nF
-     - 48.353 mV
+     - 56.001 mV
      - at most 200
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -410,7 +410,7 @@ signoff's own, as it printed it.
      - load_step (N=0)
      - ff_slowrc
      - the same load step, stretch limit
-     - 48.353 mV
+     - 56.001 mV
      - at most 150
      - ff_slowrc vdd=1.62
      - met on the schematic (stretch)
@@ -418,7 +418,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - enable to within 2% of final output at 5 mA
-     - 3.2339 us
+     - 3.2419 us
      - at most 5
      - ss_hot vdd=1.62
      - met on the schematic
@@ -426,7 +426,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 1.5784 us
+     - 1.5704 us
      - at least 0
      - ss_hot vdd=1.62
      - met on the schematic
@@ -434,7 +434,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - output overshoot of a wake at 0.5 mA
-     - 12.169 mV
+     - 12.775 mV
      - at most 24
      - ss_hot iload=0.0005 vdd=1.98
      - met on the schematic
@@ -442,7 +442,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_hot
      - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
-     - 4.8097 mV
+     - 4.8725 mV
      - at most 20
      - ss_hot vdd=1.98
      - met on the schematic
@@ -450,7 +450,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_cold
      - enable to within 2% of final output at 5 mA
-     - 2.5671 us
+     - 2.5638 us
      - at most 5
      - ff_cold vdd=1.62
      - met on the schematic
@@ -458,7 +458,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_cold
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 2.2454 us
+     - 2.2487 us
      - at least 0
      - ff_cold vdd=1.62
      - met on the schematic
@@ -466,7 +466,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_cold
      - output overshoot of a wake at 0.5 mA
-     - 10.85 mV
+     - 10.304 mV
      - at most 24
      - ff_cold iload=0.0005 vdd=1.98
      - met on the schematic
@@ -474,7 +474,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_cold
      - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
-     - 4.9428 mV
+     - 5.0097 mV
      - at most 20
      - ff_cold vdd=1.98
      - met on the schematic
@@ -482,7 +482,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_fastrc
      - enable to within 2% of final output at 5 mA
-     - 2.5424 us
+     - 2.5384 us
      - at most 5
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -490,7 +490,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_fastrc
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 2.2699 us
+     - 2.2739 us
      - at least 0
      - ss_fastrc vdd=1.62
      - met on the schematic
@@ -498,7 +498,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_fastrc
      - output overshoot of a wake at 0.5 mA
-     - 10.828 mV
+     - 10.05 mV
      - at most 24
      - ss_fastrc iload=0.0005 vdd=1.98
      - met on the schematic
@@ -506,7 +506,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ss_fastrc
      - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
-     - 3.695 mV
+     - 3.751 mV
      - at most 20
      - ss_fastrc vdd=1.98
      - met on the schematic
@@ -514,7 +514,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_slowrc
      - enable to within 2% of final output at 5 mA
-     - 3.2513 us
+     - 3.2546 us
      - at most 5
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -522,7 +522,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_slowrc
      - power-good edge less the time of entering 2% of the final output, at 5 mA
-     - 1.5612 us
+     - 1.5579 us
      - at least 0
      - ff_slowrc vdd=1.62
      - met on the schematic
@@ -530,7 +530,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_slowrc
      - output overshoot of a wake at 0.5 mA
-     - 11.632 mV
+     - 12.127 mV
      - at most 24
      - ff_slowrc iload=0.0005 vdd=1.98
      - met on the schematic
@@ -538,7 +538,7 @@ signoff's own, as it printed it.
      - wake (N=0)
      - ff_slowrc
      - NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV
-     - 5.6853 mV
+     - 5.7451 mV
      - at most 20
      - ff_slowrc vdd=1.98
      - met on the schematic
@@ -546,7 +546,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_hot
      - power-down input current from VIN at 85 C
-     - 1.6752 nA
+     - 1.5682 nA
      - at most 200
      - ss_hot vdd=1.98
      - met on the schematic
@@ -554,7 +554,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_hot
      - power-down input current from reset at both ends of temperature and VIN
-     - 1.6752 nA
+     - 1.5682 nA
      - at most 200
      - ss_hot temp=85 vdd=1.98
      - met on the schematic
@@ -562,7 +562,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_cold
      - power-down input current from VIN at 85 C
-     - 1.0102 nA
+     - 0.91266 nA
      - at most 200
      - ff_cold vdd=1.98
      - met on the schematic
@@ -570,7 +570,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_cold
      - power-down input current from reset at both ends of temperature and VIN
-     - 7.0797 nA
+     - 6.9502 nA
      - at most 200
      - ff_cold temp=85 vdd=1.98
      - met on the schematic
@@ -578,7 +578,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_fastrc
      - power-down input current from VIN at 85 C
-     - 0.9934 nA
+     - 0.89639 nA
      - at most 200
      - ss_fastrc vdd=1.98
      - met on the schematic
@@ -586,7 +586,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ss_fastrc
      - power-down input current from reset at both ends of temperature and VIN
-     - 1.6752 nA
+     - 1.5682 nA
      - at most 200
      - ss_fastrc temp=85 vdd=1.98
      - met on the schematic
@@ -594,7 +594,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_slowrc
      - power-down input current from VIN at 85 C
-     - 7.0797 nA
+     - 6.9502 nA
      - at most 200
      - ff_slowrc vdd=1.98
      - met on the schematic
@@ -602,7 +602,7 @@ signoff's own, as it printed it.
      - powerdown (N=0)
      - ff_slowrc
      - power-down input current from reset at both ends of temperature and VIN
-     - 7.0797 nA
+     - 6.9502 nA
      - at most 200
      - ff_slowrc temp=85 vdd=1.98
      - met on the schematic

@@ -517,9 +517,8 @@ coupling's high-pass). Capacitances are read at 1 MHz, conductances at 100 Hz. T
 at VREF, divided by gm1. n1 sits where the loop holds it, so the offset carries stage 1's finite
 gain as well as its systematic offset.
 
-Figures from ``signoff sim signoff/ldo.toml model -j 2`` (extracted core, each corner at its own
-VIN), on the design with the 560 um pass device, the 1 uA pull-up and the stiffer NCC input bias
-of the sections below:
+Figures from the model bench of the final ``signoff run signoff/ldo.toml`` (extracted core,
+each corner at its own VIN):
 
 .. list-table::
    :header-rows: 1
@@ -530,47 +529,47 @@ of the sections below:
      - Q, model / transistors
      - Noise, uVrms, model / transistors
    * - tt, 0.5 mA
-     - 1.157 / 1.149
-     - 61.0 / 61.7
+     - 1.133 / 1.126
+     - 60.9 / 61.7
      - 0.72 / 0.70
-     - 127.5 / 127.3
+     - 125.3 / 124.9
    * - tt, 5 mA
-     - 3.515 / 3.456
-     - 73.2 / 73.1
-     - 0.59 / 0.59
-     - 111.8 / 111.5
+     - 3.934 / 3.859
+     - 70.5 / 71.1
+     - 0.66 / 0.64
+     - 110.4 / 110.0
    * - ss_cold, 0.5 mA
-     - 1.203 / 1.203
-     - 63.4 / 63.9
-     - 0.69 / 0.68
-     - 111.3 / 111.3
+     - 1.208 / 1.208
+     - 63.2 / 63.7
+     - 0.70 / 0.69
+     - 108.8 / 108.7
    * - ss_cold, 5 mA
-     - 3.431 / 3.370
-     - 78.3 / 78.2
-     - 0.54 / 0.54
-     - 96.5 / 96.3
+     - 3.870 / 3.795
+     - 75.9 / 75.9
+     - 0.58 / 0.58
+     - 95.4 / 95.0
    * - ff_hot, 0.5 mA
-     - 1.101 / 1.093
-     - 57.2 / 58.1
-     - 0.77 / 0.75
-     - 148.4 / 148.0
+     - 1.047 / 1.039
+     - 57.1 / 57.9
+     - 0.76 / 0.74
+     - 146.7 / 146.0
    * - ff_hot, 5 mA
-     - 3.303 / 3.254
-     - 70.8 / 71.2
-     - 0.63 / 0.61
-     - 128.3 / 127.9
+     - 3.671 / 3.610
+     - 69.0 / 69.6
+     - 0.67 / 0.65
+     - 126.9 / 126.3
 
-The UGF error (model_ugf_error) is 0.02 to 1.8 %, against 15 %, and the DC loop gain agrees within
-0.13 dB. The model is high in UGF, more so at 5 mA, and low in phase margin by 0.4 to 0.8 deg at
-0.5 mA. Before those changes (480 um pass device, 4 uA pull-up) the same bench gave 0.6 to
-2.0 %, with the table's tt, 0.5 mA line at 1.647 / 1.634 MHz and 58.6 / 59.6 deg. The fitted lags
-carry the difference: the same block data used as measured admittances at every frequency,
+The UGF error (model_ugf_error) is 0.05 to 2.0 %, against 15 %, and the DC loop gain agrees within
+0.16 dB. The model is high in UGF, more so at 5 mA, and low in phase margin by 0.5 to 0.8 deg at
+0.5 mA. On the first sizes of this section (480 um pass device, 4 uA pull-up, 12 um XMG) the same
+bench gave 0.6 to 2.0 %, with tt, 0.5 mA at 1.647 / 1.634 MHz and 58.6 / 59.6 deg. The fitted
+lags carry the difference: the same block data used as measured admittances at every frequency,
 instead of fitted lags, gave 1.636 against 1.634 MHz and 59.3 against 59.6 deg at tt and 0.5 mA
-on the earlier design (a one-off script on the bench's files, not kept). The bench also compares
-the supply rejection at 1 kHz and 1 MHz with a .ac from VIN of the transistor loop: 46.2 against
+on those sizes (a one-off script on the bench's files, not kept). The bench also compares the
+supply rejection at 1 kHz and 1 MHz with a .ac from VIN of the transistor loop: 46.2 against
 46.2 dB and -1.0 against -0.8 dB at tt and 0.5 mA. On the schematic core (``--schematic``, tt,
-0.5 mA, earlier design) the model gave 1.782 against 1.732 MHz (2.9 %) and 61.7 against
-62.6 deg. doc/model_sweeps.rst holds the model over load, its noise and its supply rejection
+0.5 mA, first sizes) the model gave 1.782 against 1.732 MHz (2.9 %) and 61.7 against 62.6 deg.
+doc/model_sweeps.rst holds the model over load, its noise and its supply rejection
 (``make model-sweeps``).
 
 The model's K row (model_ncc_gain) holds the NCC's gain at 1 MHz, from ldo_ncc's own .ac in the
@@ -628,9 +627,9 @@ extracted, at the sign-off corners, and from ``signoff sim crossings/ldo_crossin
 - **Q on the extracted core.** Q at tt, 0.5 mA was 0.79 to 0.80 on the extraction against 0.72
   on the schematic where Cm and CN had been set. Neither capacitor moves it: Cm of 64 and 72 um
   gave 0.805 and 0.799, CN of 6 um 0.804. The pull-up does, because it sets stage 2's gain and
-  the UGF with it. A 6 uA pull-up gave 0.86, 2 uA 0.748 and 1 uA 0.706. The pull-up is now 1 uA.
-  Q at 0.5 mA is 0.706 and 0.707 at tt, 0.68 to 0.69 at ss_cold and 0.75 at ff_hot; the UGF at
-  0.5 mA fell from 1.6 to 1.1 MHz.
+  the UGF with it. A 6 uA pull-up gave 0.86, 2 uA 0.748 and 1 uA 0.706. The pull-up went to 1 uA
+  (0.5 uA in the last section below). Q at 0.5 mA was then 0.706 and 0.707 at tt, 0.68 to 0.69 at
+  ss_cold and 0.75 at ff_hot; the UGF at 0.5 mA fell from 1.6 to 1.1 MHz.
 - **What the lower UGF costs.** The undershoot rose from 40.8 to 53.5 mV (ff_hot, 1.62 V), the
   overshoot of a light wake from 8.4 to 13.3 mV (ff_hot, against 24 mV), because VOUT sits 7 to
   14 mV high while the NCC input is held and stage 1 has the boost's lower gain. The ground
@@ -687,3 +686,7 @@ ss_fastrc --at temp=85 --at vdd=1.62 --at iload=0.005``, schematic copy of the c
   (wake_overshoot_light, 24 mV). Half XMPA's current gave 7.1 mV but left 30.4 deg of held
   margin against 30. XMPA now keeps a sixteenth of XMG's light-load density (22 um for the 16 um
   XMG): 19.5 mV and 36.5 deg of held margin at ff_hot, 0.5 mA.
+- **Effect elsewhere** (final ``signoff run signoff/ldo.toml``, extracted core): phase margin
+  57.9 deg at worst, undershoot 54.1 mV, output error -1.07 % at 3 sigma (ss_cold, 85 C, 1.62 V,
+  5 mA), noise 124.9 uVrms, NCC margin 17.6 dB, ncg_ugf_ratio 0.948, model_ugf_error 2.0 %,
+  ground current 21.4 uA, stage1_headroom 68.3 mV and stage1_headroom_slow_hot 59.3 mV.

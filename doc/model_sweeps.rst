@@ -29,74 +29,74 @@ tt
      - UGF error, %
      - Status
    * - 0.5
-     - 1157.30
-     - 60.98
-     - 1149.43
-     - 61.72
-     - 0.68
+     - 1133.14
+     - 60.87
+     - 1126.12
+     - 61.65
+     - 0.62
      - met
    * - 1
-     - 1598.83
-     - 65.47
-     - 1590.57
-     - 66.00
-     - 0.52
+     - 1662.05
+     - 65.01
+     - 1654.43
+     - 65.57
+     - 0.46
      - met
    * - 1.5
-     - 1955.52
-     - 67.53
-     - 1943.33
-     - 67.95
+     - 2087.13
+     - 66.73
+     - 2074.14
+     - 67.17
      - 0.63
      - met
    * - 2
-     - 2260.36
-     - 68.78
-     - 2242.36
-     - 69.17
-     - 0.80
+     - 2449.38
+     - 67.69
+     - 2428.22
+     - 68.10
+     - 0.87
      - met
    * - 2.5
-     - 2528.10
-     - 69.68
-     - 2503.28
-     - 70.05
-     - 0.99
+     - 2766.82
+     - 68.34
+     - 2736.41
+     - 68.77
+     - 1.11
      - met
    * - 3
-     - 2766.91
-     - 70.38
-     - 2734.87
-     - 70.76
-     - 1.17
+     - 3049.49
+     - 68.83
+     - 3009.72
+     - 69.31
+     - 1.32
      - met
    * - 3.5
-     - 2981.95
-     - 70.99
-     - 2942.80
-     - 71.39
-     - 1.33
+     - 3303.69
+     - 69.26
+     - 3254.61
+     - 69.78
+     - 1.51
      - met
    * - 4
-     - 3176.67
-     - 71.54
-     - 3130.62
-     - 71.98
-     - 1.47
+     - 3533.87
+     - 69.66
+     - 3475.92
+     - 70.24
+     - 1.67
      - met
    * - 4.5
-     - 3353.68
-     - 72.07
-     - 3300.90
-     - 72.53
-     - 1.60
+     - 3743.08
+     - 70.06
+     - 3676.73
+     - 70.68
+     - 1.80
      - met
    * - 5
-     - 3514.68
-     - 73.24
-     - 3455.59
-     - 73.08
-     - 1.71
+     - 3933.71
+     - 70.47
+     - 3859.43
+     - 71.14
+     - 1.92
      - met
 
 ss_cold
@@ -113,74 +113,74 @@ ss_cold
      - UGF error, %
      - Status
    * - 0.5
-     - 1203.28
-     - 63.44
-     - 1203.07
-     - 63.88
-     - 0.02
+     - 1207.80
+     - 63.22
+     - 1208.42
+     - 63.68
+     - -0.05
      - met
    * - 1
-     - 1676.61
-     - 67.32
-     - 1672.11
-     - 67.60
+     - 1773.79
+     - 66.59
+     - 1769.04
+     - 66.88
      - 0.27
      - met
    * - 1.5
-     - 2047.44
-     - 69.25
-     - 2035.57
-     - 69.50
-     - 0.58
+     - 2215.15
+     - 68.13
+     - 2200.68
+     - 68.42
+     - 0.66
      - met
    * - 2
-     - 2354.05
-     - 70.62
-     - 2334.16
-     - 70.89
-     - 0.85
+     - 2579.51
+     - 69.19
+     - 2554.54
+     - 69.54
+     - 0.98
      - met
    * - 2.5
-     - 2613.40
-     - 71.78
-     - 2585.58
-     - 72.09
-     - 1.08
+     - 2887.65
+     - 70.10
+     - 2852.61
+     - 70.52
+     - 1.23
      - met
    * - 3
-     - 2834.89
-     - 72.88
-     - 2799.63
-     - 73.24
-     - 1.26
+     - 3151.20
+     - 71.00
+     - 3106.70
+     - 71.48
+     - 1.43
      - met
    * - 3.5
-     - 3024.32
-     - 73.99
-     - 2982.08
-     - 74.38
-     - 1.42
+     - 3377.38
+     - 71.93
+     - 3324.24
+     - 72.47
+     - 1.60
      - met
    * - 4
-     - 3185.36
-     - 75.72
-     - 3136.61
-     - 75.57
-     - 1.55
+     - 3570.92
+     - 72.93
+     - 3509.66
+     - 73.51
+     - 1.75
      - met
    * - 4.5
-     - 3320.45
-     - 76.94
-     - 3265.56
-     - 76.82
-     - 1.68
+     - 3734.63
+     - 74.72
+     - 3665.94
+     - 74.63
+     - 1.87
      - met
    * - 5
-     - 3430.54
-     - 78.27
-     - 3370.20
-     - 78.18
-     - 1.79
+     - 3870.36
+     - 75.90
+     - 3794.82
+     - 75.85
+     - 1.99
      - met
 
 ff_hot
@@ -197,74 +197,74 @@ ff_hot
      - UGF error, %
      - Status
    * - 0.5
-     - 1101.34
-     - 57.24
-     - 1092.69
-     - 58.06
-     - 0.79
+     - 1047.09
+     - 57.07
+     - 1039.44
+     - 57.91
+     - 0.74
      - met
    * - 1
-     - 1491.35
-     - 62.81
-     - 1483.70
-     - 63.40
-     - 0.52
+     - 1515.62
+     - 62.60
+     - 1509.02
+     - 63.22
+     - 0.44
      - met
    * - 1.5
-     - 1812.32
-     - 65.41
-     - 1802.72
-     - 65.88
-     - 0.53
+     - 1899.86
+     - 64.96
+     - 1890.71
+     - 65.46
+     - 0.48
      - met
    * - 2
-     - 2090.95
-     - 66.97
-     - 2077.60
-     - 67.36
-     - 0.64
+     - 2232.56
+     - 66.28
+     - 2218.25
+     - 66.70
+     - 0.65
      - met
    * - 2.5
-     - 2339.59
-     - 68.04
-     - 2321.22
-     - 68.39
-     - 0.79
+     - 2528.70
+     - 67.11
+     - 2507.66
+     - 67.51
+     - 0.84
      - met
    * - 3
-     - 2564.91
-     - 68.82
-     - 2540.94
-     - 69.17
-     - 0.94
+     - 2796.65
+     - 67.69
+     - 2767.84
+     - 68.09
+     - 1.04
      - met
    * - 3.5
-     - 2771.30
-     - 69.44
-     - 2741.33
-     - 69.79
-     - 1.09
+     - 3041.68
+     - 68.12
+     - 3004.90
+     - 68.56
+     - 1.22
      - met
    * - 4
-     - 2961.73
-     - 69.95
-     - 2925.65
-     - 70.32
-     - 1.23
+     - 3267.35
+     - 68.47
+     - 3222.43
+     - 68.94
+     - 1.39
      - met
    * - 4.5
-     - 3138.28
-     - 70.40
-     - 3096.11
-     - 70.78
-     - 1.36
+     - 3476.28
+     - 68.77
+     - 3423.48
+     - 69.28
+     - 1.54
      - met
    * - 5
-     - 3302.60
-     - 70.79
-     - 3254.42
-     - 71.20
-     - 1.48
+     - 3670.71
+     - 69.04
+     - 3610.14
+     - 69.59
+     - 1.68
      - met
 
 Output noise
@@ -287,50 +287,50 @@ each from a .noise run of the blocks, and the divider's thermal noise, integrate
      - Status
    * - tt
      - 0.5
-     - 127.5
-     - 127.3
-     - 3319
-     - 334
+     - 125.3
+     - 124.9
+     - 3259
+     - 331
      - 173
      - met
    * - tt
      - 5
-     - 111.8
-     - 111.5
-     - 3319
-     - 334
+     - 110.4
+     - 110.0
+     - 3259
+     - 331
      - 168
      - met
    * - ss_cold
      - 0.5
-     - 111.3
-     - 111.3
-     - 3062
-     - 309
+     - 108.8
+     - 108.7
+     - 3008
+     - 307
      - 160
      - met
    * - ss_cold
      - 5
-     - 96.5
-     - 96.3
-     - 3061
-     - 309
-     - 154
+     - 95.4
+     - 95.0
+     - 3008
+     - 307
+     - 153
      - met
    * - ff_hot
      - 0.5
-     - 148.4
-     - 148.0
-     - 3596
-     - 358
+     - 146.7
+     - 146.0
+     - 3526
+     - 355
      - 185
      - met
    * - ff_hot
      - 5
-     - 128.3
-     - 127.9
-     - 3596
-     - 358
+     - 126.9
+     - 126.3
+     - 3526
+     - 355
      - 181
      - met
 
@@ -359,54 +359,54 @@ held node's current per volt of VIN. The specification sets no limit.
      - 26.2
      - 6.7
      - -1.0
-     - 27.7
-     - 46.17
-     - -0.77
+     - 27.9
+     - 46.18
+     - -0.79
    * - tt
      - 5
-     - 65.8
-     - 25.8
+     - 65.9
+     - 25.9
      - 6.6
      - -1.1
-     - 8.7
-     - 45.61
+     - 7.4
+     - 45.69
      - -1.19
    * - ss_cold
      - 0.5
      - 64.7
      - 24.7
      - 5.5
-     - -0.7
-     - 26.7
-     - 44.65
-     - -0.54
+     - -0.8
+     - 26.8
+     - 44.66
+     - -0.63
    * - ss_cold
      - 5
-     - 63.8
-     - 23.8
-     - 5.0
+     - 63.9
+     - 23.9
+     - 5.1
      - -1.0
-     - 8.3
-     - 43.19
-     - -1.51
+     - 7.2
+     - 43.37
+     - -1.47
    * - ff_hot
      - 0.5
      - 67.9
      - 27.9
      - 8.2
-     - -1.4
-     - 28.8
+     - -1.3
+     - 29.4
      - 47.91
-     - -1.14
+     - -1.06
    * - ff_hot
      - 5
      - 67.7
-     - 27.7
+     - 27.8
      - 8.2
-     - -1.2
-     - 9.5
-     - 47.59
-     - -1.22
+     - -1.3
+     - 8.4
+     - 47.64
+     - -1.23
 
 Misses
 ------

@@ -287,22 +287,26 @@ def printed_extreme(bench_folder, name, pick, folders=".*"):
 # MODEL SWEEPS
 
 def read_sweep(path, columns):
-    """A model sweep as a list of float tuples; header, width and numbers are checked."""
+    """The given columns of a model sweep as a list of float tuples. The header must begin with
+    them; later columns (the transistors' figures of the same sweep) are left out."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: file missing (the model's sweeps are built by their make target)")
     with open(path, newline="") as stream:
         lines = [line for line in csv.reader(stream) if line]
-    if not lines or [cell.strip() for cell in lines[0]] != columns:
-        raise DatasheetError(f"{path}: header {lines[0] if lines else 'none'}, expected {columns}")
+    header = [cell.strip() for cell in lines[0]] if lines else []
+    if header[:len(columns)] != columns:
+        raise DatasheetError(f"{path}: header {lines[0] if lines else 'none'}, expected {columns} first")
     rows = []
     for line_number, cells in enumerate(lines[1:], 2):
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}:{line_number}: {len(cells)} fields, expected {len(header)}")
         try:
-            numbers = tuple(float(cell) for cell in cells)
+            numbers = tuple(float(cell) for cell in cells[:len(columns)])
         except ValueError:
             raise DatasheetError(f"{path}:{line_number}: not a number in {cells}") from None
-        if len(numbers) != len(columns) or not all(math.isfinite(value) for value in numbers):
-            raise DatasheetError(f"{path}:{line_number}: {len(cells)} fields, expected {len(columns)} numbers")
+        if not all(math.isfinite(value) for value in numbers):
+            raise DatasheetError(f"{path}:{line_number}: a field is not finite in {cells}")
         rows.append(numbers)
     if len(rows) < 2:
         raise DatasheetError(f"{path}: fewer than two lines of data")
@@ -332,6 +336,8 @@ def read_sweeps(folder):
 def number(value):
     if value == 0:
         return "0"
+    if abs(value) >= 100 and value == round(value):
+        return f"{value:.0f}"
     decimals = max(1, 2 - int(math.floor(math.log10(abs(value)))))
     text = f"{value:.{decimals}f}"
     return text.rstrip("0").rstrip(".") if "." in text and abs(value) < 100 else text

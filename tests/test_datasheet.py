@@ -154,6 +154,19 @@ def test_sweep_with_other_header_fails(tmp_path):
         read_sweep(tmp_path / "psrr.csv", PSRR)
 
 
+def test_sweep_keeps_its_first_columns_and_leaves_out_the_rest(tmp_path):
+    (tmp_path / "pm.csv").write_text("iload_ma,ugf_khz,pm_deg,pm_deg_transistors,status\n"
+                                     "0.5,1133,60.9,61.7,ok\n5,3934,70.5,71.1,missed\n")
+    assert read_sweep(tmp_path / "pm.csv", ["iload_ma", "ugf_khz", "pm_deg"]) == [(0.5, 1133.0, 60.9),
+                                                                                (5.0, 3934.0, 70.5)]
+
+
+def test_sweep_with_a_short_line_fails(tmp_path):
+    (tmp_path / "pm.csv").write_text("iload_ma,ugf_khz,pm_deg,status\n0.5,1133,60.9,ok\n5,3934,70.5\n")
+    with pytest.raises(DatasheetError, match="3 fields, expected 4"):
+        read_sweep(tmp_path / "pm.csv", ["iload_ma", "ugf_khz", "pm_deg"])
+
+
 def test_sweep_with_a_word_fails(tmp_path):
     (tmp_path / "psrr.csv").write_text("freq_hz,psrr_db\n10,62\n100,nan?\n")
     with pytest.raises(DatasheetError, match="not a number"):
@@ -185,6 +198,7 @@ def test_numbers_keep_three_figures():
     assert number(0.96427) == "0.964"
     assert number(-0.81348) == "-0.813"
     assert number(1199.82) == "1199.8"
+    assert number(63280.0) == "63280"
     assert number(0.0811) == "0.0811"
 
 

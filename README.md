@@ -55,56 +55,58 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 ## Results
 
 <!-- results: written by scripts/datasheet.py -->
-Figures from the `signoff run signoff/ldo.toml` (SIGNOFF OPEN) and `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), signoff 1.6c, on the sources of commit 49ce2ee, as in the [datasheet](doc/datasheet.md).
+Figures from the `signoff run signoff/ldo.toml` (SIGNOFF OPEN) and `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), signoff 1.6c, on the sources of commit 86b3bec, as in the [datasheet](doc/datasheet.md).
 
 Each figure is the worst over the row's conditions. The netlist column is read from the decks that the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with the other blocks as schematic, schematic means that it uses no drawn block, model means the Python loop model, and logic a bench of the sequencer that simulates no corner. The table that signoff writes says "on the schematic" for every row, because the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the project's own rows and the drawn core's row.
 
 | Row | Kind | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ground current at 0.5 mA load (from a settled transient) | spec | at most 60 uA | 24.2 uA | tt | extracted | met |
-| power-down input current from VIN at 85 C | spec | at most 200 nA | 6.06 nA | ff_hot | extracted | met |
-| enable to within 2% of final output at 5 mA | spec | at most 5 us | 3.31 us | ss_cold | extracted | met |
-| undershoot for 0.5 to 1 mA in 50 ns into 1 nF | spec | at most 200 mV | 40.8 mV | ff_hot, 1.62 V | extracted | met |
-| loop phase margin from 0.5 to 5 mA | spec | at least 50 deg | 56.6 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
-| loop UGF at 0.5 mA over that with CN removed and the Miller capacitor re-tuned to equal margin | spec | at least 1.3 | 0.964 | tt | extracted and schematic | out of reach |
-| untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch | spec | at least -2 %, at most 2 % | -0.813 % | ss_cold, 5 mA, 85 C, 1.62 V, 3sigma of 20 samples | extracted | met |
-| the same load step, stretch limit | stretch | at most 150 mV | 40.8 mV | ff_hot, 1.62 V | extracted | met (stretch) |
-| output noise from 10 Hz to 1 MHz by .noise at 0.5 mA | stretch | at most 250 uVrms | 136.0 uVrms | tt | extracted | met (stretch) |
+| ground current at 0.5 mA load (from a settled transient) | spec | at most 60 uA | 21.4 uA | tt | extracted | met |
+| power-down input current from VIN at 85 C | spec | at most 200 nA | 6.95 nA | ff_hot | extracted | met |
+| enable to within 2% of final output at 5 mA | spec | at most 5 us | 3.37 us | ss_cold | extracted | met |
+| undershoot for 0.5 to 1 mA in 50 ns into 1 nF | spec | at most 200 mV | 54.1 mV | ff_hot, 1.62 V | extracted | met |
+| loop phase margin from 0.5 to 5 mA | spec | at least 50 deg | 57.9 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
+| loop UGF at 0.5 mA over that with CN removed and the Miller capacitor re-tuned to equal margin | spec | at least 1.3 | 0.948 | tt | extracted and schematic | out of reach |
+| untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch | spec | at least -2 %, at most 2 % | -1.07 % | ss_cold, 5 mA, 85 C, 1.62 V, 3sigma of 20 samples | extracted | met |
+| the same load step, stretch limit | stretch | at most 150 mV | 54.1 mV | ff_hot, 1.62 V | extracted | met (stretch) |
+| output noise from 10 Hz to 1 MHz by .noise at 0.5 mA | stretch | at most 250 uVrms | 124.9 uVrms | tt | extracted | met (stretch) |
 | whole circuit: wakes under its sequencer and regulates, output at the end of the run | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | tt | extracted | met |
-| whole circuit at every corner | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | ss_cold | extracted | met |
-| gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample | spec | at least 3 dB | 17.4 dB | ss_cold, 0.5 mA, 1.98 V, sample 6 | extracted | met |
-| constant-gm bias: enable to within 10% of its final current, from a transient | spec | at most 1 us | 0.605 us | ss_cold, 1.62 V | schematic | met |
-| loop model's UGF against the transistors, absolute error, 0.5 and 5 mA | spec | at most 15 % | not measured |  | none | not measured |
-| failed checks of the sequencer's self-checking bench and reset test in Icarus | spec | at most 0 | not measured |  | none | not measured |
-| checks that the sequencer's bench ran | spec | at least 1 | not measured |  | none | not measured |
-| worst setup slack of the routed sequencer at the slow corner, 5% derate | spec | at least 0 ns | not measured |  | none | not measured |
-| worst hold slack of the routed sequencer at the fast corner, 5% derate | spec | at least 0 ns | not measured |  | none | not measured |
-| routing violations of the sequencer after detailed route | spec | at most 0 | not measured |  | none | not measured |
-| loop phase margin with the NCC input held, as in the wake before en_ncg | project | at least 30 deg | 39.4 deg | ff_hot, 0.5 mA, NCC input held | extracted | met |
-| power-good edge less the time of entering 2% of the final output, at 5 mA | project | at least 0 us | 1.51 us | ss_cold | extracted | met |
-| output overshoot of a wake at 0.5 mA | project | at most 24 mV | 8.36 mV | ff_hot, 0.5 mA | extracted | met |
-| lowest output through an RST_N pulse at 5 mA and a loss and return of VCORE with RST_N low | project | at least 1176 mV | 1199.7 mV | tt | extracted | met |
+| whole circuit at every corner | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | tt | extracted | met |
+| gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample | spec | at least 3 dB | 17.6 dB | ss_cold, 0.5 mA, 1.98 V, sample 1 | extracted | met |
+| constant-gm bias: enable to within 10% of its final current, from a transient | spec | at most 1 us | 0.602 us | ss_cold, 1.62 V | schematic | met |
+| loop model's UGF against the transistors, absolute error, 0.5 and 5 mA | spec | at most 15 % | 1.99 % | ss_cold, 5 mA | model | met |
+| failed checks of the sequencer's self-checking bench and reset test in Icarus | spec | at most 0 | 0 | tt | logic | met |
+| checks that the sequencer's bench ran | spec | at least 1 | 63280 | tt | logic | met |
+| worst setup slack of the routed sequencer at the slow corner, 5% derate | spec | at least 0 ns | 98.9 ns | tt | logic | met |
+| worst hold slack of the routed sequencer at the fast corner, 5% derate | spec | at least 0 ns | 0.108 ns | tt | logic | met |
+| routing violations of the sequencer after detailed route | spec | at most 0 | 0 | tt | logic | met |
+| loop phase margin with the NCC input held, as in the wake before en_ncg | project | at least 30 deg | 36.5 deg | ff_hot, 0.5 mA, NCC input held | extracted | met |
+| power-good edge less the time of entering 2% of the final output, at 5 mA | project | at least 0 us | 1.44 us | ss_cold | extracted | met |
+| output overshoot of a wake at 0.5 mA | project | at most 24 mV | 19.5 mV | ff_hot, 0.5 mA | extracted | met |
+| lowest output through an RST_N pulse at 5 mA and a loss and return of VCORE with RST_N low | project | at least 1176 mV | 1199.8 mV | ff_hot | extracted | met |
 | enables that come up set when VIN ramps with VCORE at 0, any mismatch sample | project | at most 0 | 0 | tt, sample 1 | extracted | met |
-| VIN current after a VIN ramp with VCORE at 0, any mismatch sample | project | at most 200 nA | 8.69 nA | ff_hot, sample 3 | extracted | met |
-| smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core | project | at least 50 mV | 61.8 mV | ff_hot, 5 mA, NCC input released, 1.62 V | schematic | met |
-| output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip | project | at least -2 %, at most 2 % | 0 % | tt | extracted | met |
+| VIN current after a VIN ramp with VCORE at 0, any mismatch sample | project | at most 200 nA | 9.53 nA | ff_hot, sample 7 | extracted | met |
+| smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core | project | at least 50 mV | 68.3 mV | ss_cold, 5 mA, NCC input held, 1.62 V | schematic | met |
+| stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation | project | at least 50 mV | 59.3 mV | ss_cold, 5 mA, NCC input released, 85 C, 1.62 V | schematic | met |
+| output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip | project | at least -2 %, at most 2 % | 0.000417 % | tt | extracted | met |
 | bias diode current (0.5 uA unit at tt) at the end of the VIN dip run, with no new EN edge | project | at least 0.1 uA | 0.387 uA | ss_cold | extracted | met |
-| NCC input's distance from its bias 190 us after a load change from 0.5 to 5 mA, and after the change back | project | at most 10 mV | 0.0811 mV | ss_cold | extracted | met |
+| NCC input's distance from its bias 190 us after a load change from 0.5 to 5 mA, and after the change back | project | at most 10 mV | 0.715 mV | ss_cold | extracted | met |
+| NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV | project | at most 20 mV | 7.82 mV | ss_cold | extracted | met |
 | EN to en_ncg set through the sequencer, a kit inverter and its latch, at the line extremes (edge 34 is 4.25 us) | project | at most 4.5 us | 4.2 us | ss_cold, 1.62 V | schematic | met |
-| power-down input current from reset at both ends of temperature and VIN | project | at most 200 nA | 6.06 nA | ff_hot, 85 C, 1.98 V | extracted | met |
-| input current 30 us after a power-down that follows a wake, both ends of VIN and temperature | project | at most 200 nA | 10 nA | ff_hot, 85 C, 1.98 V | extracted | met |
-| NCC gain from the gate sense input to the CN plate at 1 MHz, core alone | core | at least 1.6, at most 2.4 | 1.89 | ss_cold | extracted | met |
+| power-down input current from reset at both ends of temperature and VIN | project | at most 200 nA | 6.95 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| input current 30 us after a power-down that follows a wake, both ends of VIN and temperature | project | at most 200 nA | 10.7 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| model's NCC gain K at 1 MHz, from ldo_ncc's own .ac with the core's extracted wiring; CN's negative part is (K - 1) CN, so 1.6 keeps 0.6 of the cancellation designed at K = 2, and 2.4 is the drawn core's ncc_gain bound | project | at least 1.6, at most 2.4 | 2.19 | ff_hot, 0.5 mA | model | met |
+| NCC gain from the gate sense input to the CN plate at 1 MHz, core alone | core | at least 1.6, at most 2.4 | 2.18 | ff_hot | extracted | met |
 
 Printed figures that no row holds, from the same run:
 
 | Figure | Value | Where | Bench | Netlist |
 |---|---|---|---|---|
-| Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71) | 0.79 to 0.80 | tt, 0.5 mA, both VIN | loop | extracted |
-| highest Q, 0.5 to 5 mA | 0.85 | ff_hot, 0.5 mA, 1.98 V | loop | extracted |
-| highest Q with the NCC input held | 1.22 | ff_hot, 0.5 mA, NCC input held | loop | extracted |
-| lowest VOUT on the 0.5 to 5 mA step in 50 ns | 981 mV | ff_hot, 1.62 V | load_step | extracted |
-| highest VOUT on the release, 5 to 0.5 mA in 50 ns | 1456 mV | ff_hot, 1.62 V | load_step | extracted |
-| NCC input's distance from its bias at the PG edge | 108 mV | ss_cold | wake | extracted |
+| Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71) | 0.70 to 0.70 | tt, 0.5 mA, both VIN | loop | extracted |
+| highest Q, 0.5 to 5 mA | 0.74 | ff_hot, 0.5 mA, 1.98 V | loop | extracted |
+| highest Q with the NCC input held | 1.39 | ff_hot, 0.5 mA, NCC input held | loop | extracted |
+| lowest VOUT on the 0.5 to 5 mA step in 50 ns | 966 mV | ff_hot, 1.62 V | load_step | extracted |
+| highest VOUT on the release, 5 to 0.5 mA in 50 ns | 1471 mV | ff_hot, 1.62 V | load_step | extracted |
 <!-- end of results -->
 
 ![Loop gain at tt](doc/plots/loop_tt.png)
@@ -136,9 +138,9 @@ on the core alone and the layout fault.
 
 | Figure | Value | Run |
 |---|---|---|
-| area, extracted | 36,816 um2 (180 um by 205 um) | `signoff run signoff/ldo_core.toml -j 2` |
-| wiring capacitance, extracted | 1,897 fF | same run |
-| NCC gain at 1 MHz, extracted (schematic) | tt 1.98 (2.04), ss_cold 1.89 (1.97), ff_hot 2.05 (2.12) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
+| area, extracted | 38,805 um2 (187 um by 207 um) | `signoff run signoff/ldo_core.toml -j 2` |
+| wiring capacitance, extracted | 1,925 fF | same run |
+| NCC gain at 1 MHz, extracted (schematic) | tt 2.10 (2.14), ss_cold 1.98 (2.03), ff_hot 2.18 (2.23) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
 | LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.10 um of 20 um | `make layout-rules` |
 | smallest wide-line spacing margin, drawn layout (the GDS that is extracted) | Metal4 0.86 um, Metal1 2.84 um | `make layout-rules` |
 
