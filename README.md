@@ -175,7 +175,7 @@ rejection. `make model-sweeps` runs it over load at each corner and writes doc/m
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
 signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run, on a clean clone with an
-empty HOME, took 923 s on 8 cores.
+empty HOME, took 907 s on 8 cores.
 
 `signoff` is a required tool, installed on the machine and never part of this project. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
