@@ -36,8 +36,8 @@ XMBD bx bx vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMBM n1 bx vss vss sg13_hv_nmos w=12u l=1u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u   $ twelve times XMBD
 
 * n1 preset. n1 rests at VIN in power-down. While the boost is on, XMPC clamps it to one Vsg of XMPA
-* below VIN, a replica of XMG at a sixteenth of its light-load density, so that n1 waits for the ramp
-* about 0.2 V above its light-load level rather than 0.8 V or more. Once n1 regulates, XMPC carries
+* below VIN, a replica of XMG at about a seventh of its light-load density, so that n1 waits for the
+* ramp a little above its light-load level rather than 0.8 V or more. Once n1 regulates, XMPC carries
 * only a few nanoamps.
 XMPA pa pa vin vin sg13_hv_pmos w=22u l=2u ng=11 as=7.48p ad=7.48p ps=51.48u pd=51.48u   $ XMG's L, 0.25 uA
 XMPB pb pb pa pa sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,7 +69,7 @@ XMMD d1 d1 vin vin sg13_hv_pmos w=8u l=3u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17
 XMMO n1 d1 vin vin sg13_hv_pmos w=8u l=3u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * STAGE 2
-XMG d2 n1 vin vin sg13_hv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 3 uA at 0.5 mA load; wide, so that n1 leaves XMCR its headroom at ss, 85 C, 1.62 V and 5 mA
+XMG d2 n1 vin vin sg13_hv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u   $ 1.3 uA at 0.5 mA load; wide, so that n1 leaves XMCR its headroom at ss, 85 C, 1.62 V and 5 mA
 XMND d2 d2 vss vss sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMNS gate d2 vss vss sg13_hv_nmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=34.72u pd=34.72u   $ 1:2, stays saturated with the gate at 0.25 V
 XMPU gate vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.5 uA pull-up; more raises A2 and the UGF, and Q with them

@@ -684,8 +684,10 @@ ss_fastrc --at temp=85 --at vdd=1.62 --at iload=0.005``, schematic copy of the c
 - **Preset after the wider XMG.** XMPA is a replica of XMG for the n1 preset. Left at 16 um with
   XMG at 24 um it clamped n1 too low, and the light wake overshot by 31.7 mV at ff_hot
   (wake_overshoot_light, 24 mV). Half XMPA's current gave 7.1 mV but left 30.4 deg of held
-  margin against 30. XMPA now keeps a sixteenth of XMG's light-load density (22 um for the 16 um
-  XMG): 19.5 mV and 36.5 deg of held margin at ff_hot, 0.5 mA.
+  margin against 30. XMPA went to 22 um with the 16 um XMG: 19.5 mV and 36.5 deg of held margin
+  at ff_hot, 0.5 mA. With the lower pull-up XMG carries 1.3 uA at tt and 0.5 mA (an operating
+  point of the headroom deck of the final run), so XMPA's 0.25 uA sits at about a seventh of
+  XMG's light-load density, not the sixteenth of the first cut.
 - **Effect elsewhere** (final ``signoff run signoff/ldo.toml``, extracted core): phase margin
   57.9 deg at worst, undershoot 54.1 mV, output error -1.07 % at 3 sigma (ss_cold, 85 C, 1.62 V,
   5 mA), noise 124.9 uVrms, NCC margin 17.6 dB, ncg_ugf_ratio 0.948, model_ugf_error 2.0 %,
