@@ -46,6 +46,7 @@ XMPS1 pks boost vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 XMPC pcs pb n1 n1 sg13_hv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u   $ four times XMPB
 XMPS2 pcs boost vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPBU pb en vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ boost is high in power-down too, so pb goes to VIN there and XMPC stays off
+XMPBO pb boost vin vin sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ pb would float once the boost ends, with XMPC half on
 
 * INPUT PAIR
 XM1 fl vfb ts ts sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u   $ weak inversion, gm/ID 20 at tt and 17 at 85 C, 80 um2 for matching

@@ -95,7 +95,7 @@ RIGHT_ROWS = [
     Row("xea", "ea_nmos", None, "D [S N S] D XMSLS XMSRS XMCLB XMCL XMCD XMCN XMCR XMCRB",
         {"S": "XMNS", "N": "XMND"}),
     Row("xea", "ea_pair", "xea_ts", "D [A B C C B A] D", {"A": "XM1", "B": "XM2", "C": "XM3"}),
-    Row("xea", "ea_pmos", "vin", "XMG XMR XMTS D [A B] D XMOFF XMPBU XMCP", {"A": "XMMD", "B": "XMMO"}),
+    Row("xea", "ea_pmos", "vin", "XMG XMR XMTS D [A B] D XMOFF XMPBU XMPBO XMCP", {"A": "XMMD", "B": "XMMO"}),
 ]
 
 # MIM capacitors above each column, left to right. The schematic's first terminal is the top plate;
