@@ -100,6 +100,20 @@ echo "pass_margin_mv = $&pass_margin_mv"
 let gm1_us = @n.xcore.xea.xm2.nsg13_hv_pmos[gm] * 1e6
 echo "gm1_us = $&gm1_us"
 
+* PRESET WITH THE BOOST OFF
+* XMPBO holds pb at VIN while the boost is off. Without it pb floats and drifts with leakage,
+* above VIN as well as below, so the check takes the distance either way.
+if v(sncg) > 0.5 * v(son)
+  let pb_below_vin_mv = (v(vin) - v(xcore.xea.pb)) * 1000
+  let preset_current_pa = abs(@n.xcore.xea.xmpc.nsg13_hv_pmos[ids]) * 1e12
+  echo "pb_below_vin_mv = $&pb_below_vin_mv"
+  echo "preset_current_pa = $&preset_current_pa"
+  if abs(pb_below_vin_mv) > 50
+    echo "error: pb is not within 50 mV of VIN with the boost off, it is $&pb_below_vin_mv mV below it"
+    quit 1
+  end
+end
+
 * STAGE-1 GAIN
 * n1 over the input difference at 1 mHz, where Cm carries no current. reset makes the .ac solve
 * its operating point from scratch like the first.

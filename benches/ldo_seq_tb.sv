@@ -86,10 +86,15 @@ module ldo_seq_tb;
     endtask
 
     // STIMULUS
+    // A 1 in the fourth column marks a release of RST_N that en_meta misses. The
+    // testbench holds en_meta in reset through the next edge, as a flip-flop whose
+    // recovery time is not met would stay, while every other one leaves reset.
+    bit en_meta_late = 1'b0;
+
     task automatic drive();
         int fd, code, rows, declared;
         logic signed [63:0] at;
-        integer en_value, rst_n_value;
+        integer en_value, rst_n_value, late_value;
         string path, line;
         bit found;
 
@@ -99,19 +104,57 @@ module ldo_seq_tb;
         forever begin
             next_row(fd, found, line, declared);
             if (!found) break;
-            code = $sscanf(line, "%d %d %d", at, en_value, rst_n_value);
-            if (code != 3 || $isunknown(at) || at < 0 || at < $time
-                    || !is_bit(en_value) || !is_bit(rst_n_value)) begin
+            code = $sscanf(line, "%d %d %d %d", at, en_value, rst_n_value, late_value);
+            if (code != 4 || $isunknown(at) || at < 0 || at < $time
+                    || !is_bit(en_value) || !is_bit(rst_n_value) || !is_bit(late_value)) begin
                 refuse(path, {"bad line: ", line});
+                break;
+            end
+            if (late_value == 1 && !(rst_n === 1'b0 && rst_n_value == 1)) begin
+                refuse(path, {"a late release does not raise RST_N: ", line});
                 break;
             end
             #(at - $time);
             en    = en_value[0];
             rst_n = rst_n_value[0];
+            if (late_value == 1) begin
+                force dut.en_meta = 1'b0;
+                en_meta_late = 1'b1;
+            end
             rows++;
         end
         close_file(fd, path, rows, declared);
     endtask
+
+    // A released variable keeps the forced value until its next assignment.
+    always @(posedge clk) begin
+        if (en_meta_late) begin
+            #1 release dut.en_meta;
+            en_meta_late = 1'b0;
+        end
+    end
+
+    // LATCH RESETS WITH EN HIGH
+    // A latch reset follows an EN low sampled two edges before it, so none may be
+    // high after an edge at which EN has been sampled high three times running.
+    bit         comparing = 1'b0;
+    logic [2:0] en_at_edges = 3'b000;
+    int         resets_with_en = 0;
+
+    always @(posedge clk) begin
+        en_at_edges = {en_at_edges[1:0], en === 1'b1};
+        #1;
+        if (comparing) begin
+            checks++;
+            if (&en_at_edges && {outputs[5], outputs[3], outputs[1]} !== 3'b000) begin
+                failures++;
+                resets_with_en++;
+                if (resets_with_en <= REPORTED)
+                    $display("latch reset at %0d ps with EN high at three edges: reset_bias %b, reset_ss %b, reset_ncg %b",
+                             $time, outputs[5], outputs[3], outputs[1]);
+            end
+        end
+    end
 
     // COMPARISON WITH THE REFERENCE
     task automatic compare();
@@ -123,6 +166,7 @@ module ldo_seq_tb;
 
         open_file("expected", fd, path);
         if (fd == 0) return;
+        comparing = 1'b1;
         rows = 0;
         forever begin
             next_row(fd, found, line, declared);
@@ -147,6 +191,7 @@ module ldo_seq_tb;
                 end
             end
         end
+        comparing = 1'b0;
         close_file(fd, path, rows, declared);
     endtask
 

@@ -45,6 +45,25 @@ if abs(vout_mv - 1200) > 36
   quit 1
 end
 
+* The NCC input sits behind its high-resistance path, and unsettled it would give a margin
+* without negative capacitance. The drawn core is simulated flat (xncc/ni is xncc_ni), while
+* the comparison core of the UGF ratio stays schematic, so the name is looked up first. The
+* test is quoted and read into a vector, because an if substitutes variables before the run.
+set extracted = "$?&xdut.xcore.xncc_ni"
+let extracted = $extracted
+if extracted
+  let ncc_in_dev_mv = abs(v(xdut.xcore.xncc_ni) - v(xdut.xcore.xncc_vcm)) * 1000
+else
+  let ncc_in_dev_mv = abs(v(xdut.xcore.xncc.ni) - v(xdut.xcore.xncc.vcm)) * 1000
+end
+echo "ncc_in_dev_mv = $&ncc_in_dev_mv"
+* Inverted, so that a missing figure ends the run as well.
+if ncc_in_dev_mv <= 10
+else
+  echo "error: the NCC input of the operating point is $&ncc_in_dev_mv mV off its bias"
+  quit 1
+end
+
 * Every analysis solves its own operating point, and a later one can land elsewhere than the
 * first, with the NCC bias dead. reset makes each start from scratch like the first.
 reset

@@ -6,7 +6,8 @@ create_clock -name clk -period $clk_period [get_ports CLK]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
 # INPUTS AND OUTPUTS
-# EN and RST_N come from core registers on CLK. RST_N is timed for recovery and removal.
+# EN and RST_N may change at any time and reach only synchroniser flip-flops. The input delay
+# stands for a core register on CLK, their usual source.
 set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {EN RST_N}]
 set_input_transition 0.5 [get_ports {EN RST_N}]
 set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]

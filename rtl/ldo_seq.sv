@@ -22,6 +22,8 @@ module ldo_seq (
     localparam logic [5:0] PG_EDGE      = 6'd39;
     localparam logic [5:0] COUNT_MAX    = 6'd63;
 
+    logic [1:0] rst_sync;
+    logic       rst_n_sync;  // RST_N, released on a clock edge
     logic       en_meta;
     logic       en_sync;
     logic [1:0] primed;
@@ -29,9 +31,20 @@ module ldo_seq (
     logic       armed;
     logic       all_released;
 
-    // EN SYNCHRONISER
+    // RESET SYNCHRONISER
+    // RST_N may rise inside a flip-flop's recovery window. Released directly,
+    // primed could leave reset an edge before en_meta and pulse the resets with
+    // EN high, so only these two flip-flops see it and the rest leave together.
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+        if (!RST_N) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    end
+
+    assign rst_n_sync = rst_sync[1];
+
+    // EN SYNCHRONISER
+    always_ff @(posedge CLK or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
@@ -43,23 +56,23 @@ module ldo_seq (
     // After a reset en_sync reads 0 for two edges whatever EN is. Nothing may
     // reset the latches until it carries a real sample, or a core reset with
     // EN high would switch the retention supply off.
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) primed <= 2'b00;
-        else        primed <= {primed[0], 1'b1};
+    always_ff @(posedge CLK or negedge rst_n_sync) begin
+        if (!rst_n_sync) primed <= 2'b00;
+        else             primed <= {primed[0], 1'b1};
     end
 
     assign armed = primed[1];
 
     // CYCLE COUNTER
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)                  count <= FIRST_EDGE;
+    always_ff @(posedge CLK or negedge rst_n_sync) begin
+        if (!rst_n_sync)             count <= FIRST_EDGE;
         else if (!en_sync)           count <= FIRST_EDGE;
         else if (count != COUNT_MAX) count <= count + 6'd1;
     end
 
     // SET AND POWER GOOD
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             set_bias <= 1'b0;
             set_ss   <= 1'b0;
             set_ncg  <= 1'b0;
@@ -77,8 +90,8 @@ module ldo_seq (
     // reset of a latch are never high together.
     assign all_released = !(pg || set_bias || set_ss || set_ncg);
 
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             reset_bias <= 1'b0;
             reset_ss   <= 1'b0;
             reset_ncg  <= 1'b0;

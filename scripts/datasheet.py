@@ -494,8 +494,9 @@ PLOT_SPECS = [
     Plot("loop_tt.png", "loop", ["tt_iload_0.0005_vdd_1.62", "tt_iload_0.005_vdd_1.62"],
          "Loop gain and phase by Tian's method at VOUT, at 0.5 and 5 mA"),
     Plot("load_step.png", "load_step", ["tt_vdd_1.62", "ff_hot_vdd_1.62"],
-         "VOUT on load steps into 1 nF with 50 ns edges, with 1176 and 1224 mV (2 %) in grey",
-         "wrdata load_step.txt v(vout) v(prog)"),
+         "VOUT on load steps into 1 nF with 50 ns edges, with 1176 and 1224 mV (2 %) in grey and the "
+         "1.2 V domain's window of 1080 to 1320 mV dashed, and the pass gate on the full steps",
+         "wrdata load_step.txt v(vout) v(prog) v(xdut.gate)"),
     Plot("wake.png", "wake", ["ss_cold"], "EN, VOUT and PG of a wake at 5 mA under the sequencer",
          "wrdata wake.txt v(vout) v(en) v(pg)"),
     # The supply run needs its own operating point, so it follows a reset, as in the loop bench.
@@ -586,20 +587,28 @@ def draw(plot, folders, title, sweeps, out):
             phase.semilogx(model[:, 0], model[:, 2], "--", linewidth=0.8)
         gain.legend(fontsize=7)
     elif plot.bench == "load_step":
-        figure, (small, full) = plt.subplots(1, 2, figsize=(7, 3.4), sharey=False)
+        figure, (small, full, gate) = plt.subplots(1, 3, figsize=(9.6, 3.4))
         for folder in folders:
-            data = read_columns(folder / "load_step.txt", 4)
+            data = read_columns(folder / "load_step.txt", 6)
             label = folder_place(folder.name.split(".", 1)[-1])
-            for axis, (start, stop) in ((small, (29.5e-6, 34e-6)), (full, (49e-6, 76e-6))):
+            for axis, column, (start, stop) in ((small, 1, (29.5e-6, 34e-6)), (full, 1, (49e-6, 76e-6)),
+                                                (gate, 5, (49.8e-6, 50.6e-6))):
                 window = (data[:, 0] >= start) & (data[:, 0] <= stop)
-                axis.plot(data[window, 0] * 1e6, data[window, 1] * 1e3, linewidth=0.8, label=label)
+                axis.plot(data[window, 0] * 1e6, data[window, column] * 1e3, linewidth=0.8, label=label)
+            window = (data[:, 0] >= 69.8e-6) & (data[:, 0] <= 70.6e-6)
+            gate.plot((data[window, 0] - 20e-6) * 1e6, data[window, 5] * 1e3, linewidth=0.8, linestyle="--")
         small.set_title("0.5 to 1 mA in 50 ns", fontsize=8)
         full.set_title("0.5 to 5 mA at 50 us, back at 70 us", fontsize=8)
-        for axis in (small, full):
+        gate.set_title("gate, step at 50 us (solid), release (dashed, shifted by 20 us)", fontsize=7)
+        for axis in (small, full, gate):
             axis.set_xlabel("time (us)")
+        for axis in (small, full):
             axis.axhline(1176, color="grey", linewidth=0.5)
             axis.axhline(1224, color="grey", linewidth=0.5)
+        full.axhline(1080, color="grey", linewidth=0.5, linestyle="--")
+        full.axhline(1320, color="grey", linewidth=0.5, linestyle="--")
         small.set_ylabel("VOUT (mV)")
+        gate.set_ylabel("gate (mV)")
         small.legend(fontsize=7)
     elif plot.bench == "wake":
         figure, axis = plt.subplots(figsize=(6, 3.4))

@@ -3,8 +3,10 @@
 Edges are numbered as in the wake table of the architecture: EN is sampled at edge 1,
 reaches en_sync at edge 2, and the outputs follow from edge 3. Times are integer
 picoseconds. The clock rises at HALF_PERIOD_PS + k * PERIOD_PS. RST_N acts at once when
-it falls and holds every register cleared while low. An input change may lie anywhere
-except within 1 ps of a rising edge, where the outputs are sampled.
+it falls and holds every register cleared while low. Its release passes through the two
+flip-flops of the reset synchroniser, so the other registers are clocked again from the
+third rising edge after RST_N rises. An input change may lie anywhere except within 1 ps
+of a rising edge, where the outputs are sampled.
 """
 
 from dataclasses import dataclass, field
@@ -17,6 +19,7 @@ SET_BIAS_EDGE = 3
 SET_SS_EDGE = 10
 SET_NCG_EDGE = 34
 PG_EDGE = 39
+RELEASE_EDGES = 2  # reset synchroniser
 
 OUTPUTS = ("set_bias", "reset_bias", "set_ss", "reset_ss", "set_ncg", "reset_ncg", "pg")
 
@@ -36,6 +39,7 @@ def sample_times(index):
 
 @dataclass
 class Sequencer:
+    release_edges: int = 0  # edges seen by the reset synchroniser, saturates at RELEASE_EDGES
     en_meta: int = 0
     en_sync: int = 0
     edges_since_reset: int = 0  # saturates at 2, when the reset outputs are armed
@@ -43,6 +47,10 @@ class Sequencer:
     out: dict = field(default_factory=lambda: dict.fromkeys(OUTPUTS, 0))
 
     def clock(self, en):
+        if self.release_edges < RELEASE_EDGES:
+            self.release_edges += 1
+            return
+
         awake = self.en_sync == 1
         edge = SET_BIAS_EDGE + self.wake_edges if awake else 0
         armed = self.edges_since_reset >= 2

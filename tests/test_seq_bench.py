@@ -10,12 +10,15 @@ CASES = ROOT / "tests" / "cases" / "seq"
 
 # HELPERS
 
+def compile_bench(binary, design="rtl/ldo_seq.sv"):
+    subprocess.run(["iverilog", "-g2012", "-s", "ldo_seq_tb", "-o", str(binary),
+                    str(design), "benches/ldo_seq_tb.sv"], cwd=ROOT, check=True)
+    return binary
+
+
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    binary = tmp_path_factory.mktemp("seq") / "ldo_seq_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "ldo_seq_tb", "-o", str(binary),
-                    "rtl/ldo_seq.sv", "benches/ldo_seq_tb.sv"], cwd=ROOT, check=True)
-    return binary
+    return compile_bench(tmp_path_factory.mktemp("seq") / "ldo_seq_tb.vvp")
 
 
 def run(bench, stimulus=CASES / "stimulus.txt", expected=CASES / "expected.txt"):
@@ -56,9 +59,12 @@ def test_one_flipped_output_is_one_failure(tmp_path, bench):
 @pytest.mark.parametrize("name, edit", [
     ("expected.txt", lambda lines: lines[:-100]),
     ("stimulus.txt", lambda lines: lines[:-1]),
-    ("stimulus.txt", lambda lines: lines[:5] + ["845934 1 x\n"] + lines[6:]),
+    ("stimulus.txt", lambda lines: lines[:5] + ["845934 1 x 0\n"] + lines[6:]),
     ("expected.txt", lambda lines: lines[:5] + ["62501 0 0 0 0 2 0 0\n"] + lines[6:]),
-    ("stimulus.txt", lambda lines: lines[:2] + ["-5 0 0\n"] + lines[3:]),
+    ("stimulus.txt", lambda lines: lines[:3] + ["-5 0 0 0\n"] + lines[4:]),
+    ("stimulus.txt", lambda lines: lines[:3] + ["0 0 0\n"] + lines[4:]),
+    ("stimulus.txt", lambda lines: lines[:3] + ["0 0 0 1\n"] + lines[4:]),
+    ("stimulus.txt", lambda lines: lines[:3] + ["0 0 0 2\n"] + lines[4:]),
 ])
 def test_unreadable_input_fails(tmp_path, bench, name, edit):
     path = copy_with(tmp_path, name, edit)
@@ -71,3 +77,17 @@ def test_missing_input_fails(tmp_path, bench):
     done, figures = run(bench, stimulus=tmp_path / "none.txt")
     assert done.returncode != 0
     assert figures["failures"] > 0
+
+
+def test_unsynchronised_release_pulses_the_latch_resets(tmp_path):
+    # Every flip-flop on RST_N again, so en_meta alone misses a late release.
+    design = (ROOT / "rtl/ldo_seq.sv").read_text()
+    design = design.replace("negedge rst_n_sync", "negedge RST_N").replace("!rst_n_sync", "!RST_N")
+    (tmp_path / "ldo_seq.sv").write_text(design)
+    done, figures = run(compile_bench(tmp_path / "tb.vvp", tmp_path / "ldo_seq.sv"))
+    assert done.returncode == 0
+    assert figures["failures"] > 0
+    pulses = re.findall(r"^latch reset at (\d+) ps with EN high", done.stdout, re.M)
+    late = [int(line.split()[0]) for line in (CASES / "stimulus.txt").read_text().splitlines()
+            if line[0].isdigit() and line.split()[1:] == ["1", "1", "1"]]
+    assert len(pulses) == len(late) >= 3

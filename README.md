@@ -49,7 +49,7 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 | VCORE | 1.08 to 1.32 V | supply of the sequencer and of the latch drivers |
 | EN | VCORE | enable, asynchronous |
 | CLK | VCORE | 8 MHz clock |
-| RST_N | VCORE | reset of the sequencer; leaves the regulator as it is |
+| RST_N | VCORE | reset of the sequencer, which leaves the regulator as it is. It may be asserted and released asynchronously at any time. A release takes effect two CLK edges later, through the sequencer's own synchroniser, and only while CLK runs. |
 | PG | VCORE | power-good |
 
 ## Results
