@@ -10,6 +10,7 @@ XEA vin vss vbp vbn en ncgb ncg vref vfb vramp n1 gate ldo_ea
 XNCC vin vss en enb ncg ncgb nccin ncout ldo_ncc
 XCM n1 vout cap_cmim w=56u l=56u
 XCN ncout gate cap_cmim w=8u l=8u
+XAS vin vss vbp vbn ncg ncgb vout n1 gate ldo_assist
 .ends
 
 * SUPPLIES AND REFERENCE
@@ -37,7 +38,7 @@ XSS vin 0 vbp en_ss en_ssb vramp ldo_ss
 XCORE vin 0 vbp vbn vref vfb vramp vout gate gate en_bias en_biasb en_ncg en_ncgb ldo_core_schematic
 XPASS vin gate vout en_bias ldo_pass
 XDIV vout vfb 0 ldo_div
-XCW1 vfb 0 cparasitic c=8f
+XCW1 vfb 0 cparasitic c=6.4f
 XCW2 vramp 0 cparasitic c=8f
 
 CL vout 0 1n

@@ -10,6 +10,6 @@ XSS vin vss vbp en_ss en_ssb vramp ldo_ss
 XCORE vin vss vbp vbn vref vfb vramp vout gate nccin en_bias en_biasb en_ncg en_ncgb ldo_core
 XPASS vin gate drain en_bias ldo_pass
 XDIV vout vfb vss ldo_div
-XCW1 vfb vss cparasitic c=8f
+XCW1 vfb vss cparasitic c=6.4f   $ 0.21 fF/um of vfb's trunk in the extracted core, over 30 um from the divider's tap to the core's lower edge
 XCW2 vramp vss cparasitic c=8f
 .ends

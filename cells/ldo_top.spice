@@ -14,6 +14,6 @@ XPASS vin gate vout en_bias ldo_pass
 XDIV vout vfb vss ldo_div
 
 * WIRING
-XCW1 vfb vss cparasitic c=8f
+XCW1 vfb vss cparasitic c=6.4f   $ 0.21 fF/um of vfb's trunk in the extracted core, over 30 um from the divider's tap to the core's lower edge
 XCW2 vramp vss cparasitic c=8f
 .ends

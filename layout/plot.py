@@ -19,6 +19,7 @@ SHOWN = [
     ("Metal4.drawing", 0x8d6e63, 0x4e342e, True),
     ("Metal5.drawing", 0x90a4ae, 0x37474f, False),
     ("TopMetal1.drawing", 0x546e7a, 0x263238, False),
+    ("TopMetal2.drawing", 0xffca28, 0xff6f00, False),
     ("Metal3.pin", 0x000000, 0x000000, False),
 ]
 

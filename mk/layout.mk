@@ -2,7 +2,7 @@ PYTHON ?= python3
 
 LAYOUT_GDS := build/layout/ldo_core.gds
 LAYOUT_SOURCES := layout/ldo_core.py layout/kit.py layout/pcells.py \
-	cells/ldo_core.spice cells/ldo_ea.spice cells/ldo_ncc.spice
+	cells/ldo_core.spice cells/ldo_ea.spice cells/ldo_ncc.spice cells/ldo_assist.spice
 
 .PHONY: layout layout-rules layout-plot
 

@@ -37,12 +37,12 @@ LAGS = {  # band, poles, zeros
 # NETS OF THE CORE
 # Nets that the model holds as nodes, and nets that are AC ground in the loop (with the node
 # that stands for them in the block deck). Every other net of the extraction is inside ldo_ea
-# (xea_) or ldo_ncc (xncc_).
+# (xea_), ldo_ncc (xncc_) or ldo_assist (xas_).
 MODEL_NETS = {"n1": "n1", "gate": "gate", "nccin": "gate", "vout": "vout", "vfb": "vfb", "ncout": "nout"}
 GROUND_NETS = {"vin": "vin", "vss": "0", "vbp": "vbp", "vbn": "vbn", "vref": "vref", "vramp": "vramp",
                "en": "vin", "enb": "0", "ncg": "vin", "ncgb": "0"}
 DECK_NODES = {"n1": "n1", "gate": "gate", "nout": "ncout", "vout": "vout", "vfb": "vfb"}
-BLOCK_PREFIXES = {"xea_": "xea.", "xncc_": "xncc."}
+BLOCK_PREFIXES = {"xea_": "xea.", "xncc_": "xncc.", "xas_": "xas."}
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
@@ -211,9 +211,10 @@ def transistor_loop(folder, header, netlist):
 
 
 # BLOCK SIMULATIONS
-# ldo_ea, ldo_ncc and ldo_pass as schematic, with the extraction's wiring on their inner nets,
-# every loop node held by a source at the transistor loop's operating point, and one node driven
-# at a time. Cm and CN are measured apart, the divider on nodes of its own.
+# ldo_ea, ldo_ncc, ldo_assist and ldo_pass as schematic, with the extraction's wiring on their
+# inner nets, every loop node held by a source at the transistor loop's operating point, and one
+# node driven at a time. Cm and CN are measured apart, the divider on nodes of its own. The
+# assist is enabled and idle, so it adds only its loading of n1, the gate and VOUT.
 
 VECTORS = ("i(vfb)", "i(vn1)", "i(vgate)", "i(vout)", "v(ncout)", "i(vtap)", "i(vdiv)", "i(vcm)", "i(vcn)")
 RUNS = {
@@ -252,8 +253,9 @@ def block_deck(header, netlist, vdd, op, mims, capacitors):
         "* BLOCKS",
         "XEA vin 0 vbp vbn vin 0 vin vref vfb vramp n1 gate ldo_ea",
         "XNCC vin 0 vin 0 vin 0 gate ncout ldo_ncc",
+        "XAS vin 0 vbp vbn vin 0 vout n1 gate ldo_assist",
         "XPASS vin gate vout vin ldo_pass",
-        "XCW1 vfb 0 cparasitic c=8f",
+        "XCW1 vfb 0 cparasitic c=6.4f",
         "",
         "* DIVIDER",
         f"VDIV vdiv 0 dc {volts(op['vout'])} ac 0",

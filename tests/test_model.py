@@ -221,7 +221,8 @@ def test_truncated_parameter_file_fails(tmp_path):
 def test_capacitors_of_the_extraction():
     wiring, mims = bench.core_capacitors((CASES / "core_extracted.spice").read_text())
     assert ("xea_fl", "vss", pytest.approx(74.5e-15)) in wiring
-    assert len(wiring) == 7
+    assert len(wiring) == 8
+    assert ("xas_fs", "vout", 36.0, 36.0) in mims  # the assist's sense MIM is neither Cm nor CN
     assert bench.compensation(mims) == {"cm": (56.0, 56.0), "cn": (8.0, 8.0)}
     model, deck = bench.split_wiring(wiring)
     assert ["n1", "vout", pytest.approx(5.07821e-15)] in model
@@ -230,7 +231,8 @@ def test_capacitors_of_the_extraction():
     assert ("xea.fl", "0", pytest.approx(74.5e-15)) in deck
     assert ("xea.d1", "n1", pytest.approx(2e-15)) in deck
     assert ("xncc.ni", "xea.fr", pytest.approx(0.3e-15)) in deck
-    assert len(model) + len(deck) == 6  # en to enb is AC ground on both sides
+    assert ("xas.fg", "n1", pytest.approx(1.1e-15)) in deck
+    assert len(model) + len(deck) == 7  # en to enb is AC ground on both sides
     assert bench.extracted((CASES / "core_extracted.spice").read_text())
 
 
@@ -346,6 +348,15 @@ def test_loop_deck_keeps_the_bench_and_adds_the_probes():
     assert deck.count(".param") == 1 and "ncg=1" in deck
     assert "let op_n1 = v(xdut.xcore.n1)" in deck
     assert deck.index("op_n1") < deck.index("ac dec") < deck.index("noise v(vout)") < deck.index(".endc")
+
+
+def test_block_deck_holds_the_assist_with_its_wiring():
+    op = {"vbp": 1.0, "vbn": 0.75, "vramp": 1.8, "vref": 0.5, "vfb": 0.5, "n1": 0.9, "gate": 0.87, "vout": 1.2}
+    wiring, mims = bench.core_capacitors((CASES / "core_extracted.spice").read_text())
+    _, capacitors = bench.split_wiring(wiring)
+    deck = bench.block_deck("header.spice", "cells.spice", 1.8, op, bench.compensation(mims), capacitors)
+    assert "XAS vin 0 vbp vbn vin 0 vout n1 gate ldo_assist" in deck.splitlines()
+    assert any(line.startswith("CW") and line.split()[1:3] == ["xas.fg", "n1"] for line in deck.splitlines())
 
 
 def test_ncc_norton_form_gives_back_its_gain():

@@ -6,6 +6,7 @@ X43 n1 vout cap_cmim l=56u w=56u
 X203 ncout gate cap_cmim l=8u
 + w=8u
 X220 xncc_ni nccin cap_cmim l=26u w=26u
+X231 xas_fs vout cap_cmim l=36u w=36u
 Cw0 en enb 4.28058e-15
 Cw1 n1 vout 5.07821e-15
 Cw2 gate vss 1.2e-14
@@ -13,4 +14,5 @@ Cw3 xea_fl vss 74.5f
 Cw4 xea_d1 n1 2.0e-15
 Cw5 nccin ncout 1.5e-15
 Cw6 xncc_ni xea_fr 0.3f
+Cw7 xas_fg n1 1.1f
 .ends

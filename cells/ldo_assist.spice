@@ -1,0 +1,40 @@
+.subckt ldo_assist vin vss vbp vbn ncg ncgb vout n1 gate
+* Each side senses VOUT's slope as the current of a sense MIM into a common-gate device biased at
+* one unit. Only the part above the threshold source reaches the mirrors, so in regulation the
+* outputs carry no current and add no transconductance to the loop. The gate is kicked for the
+* fast part of a step and n1, where Cm holds the state, is pulled with it.
+
+* FALL SENSE
+XCSF fs vout cap_cmim w=36u l=36u   $ 1.9 pF, 8.7 uA at the 4.5 mV/ns of a full step; top plate on the sense node, bottom plate on VOUT
+XMFC fd vbn fs vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ weak inversion at the unit current, so that fs moves little before the threshold
+XMFQ fs vbn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ NMOS unit, 0.5 uA; less slows the onset, more costs quiescent current
+
+* FALL THRESHOLD AND GAIN
+* The threshold must stay above the sense bias in every mismatch sample. If it fell below, the
+* difference would reach n1 as a DC current 32 times larger, beyond what stage 1 can cancel.
+* The ratio of 1.5 has a sigma of about 0.09 over mismatch at ss_cold.
+XMFT fd vbp vin vin sg13_hv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 units, so 0.25 uA of sense current (0.13 mV/ns) passes before XMFD turns on
+XMFD fd fd vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFM fg fd vin vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:4, the gain ahead of the output diode keeps fg fast
+XMFN fg fg vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFB fg vbn vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ about 0.13 uA, ends the diode's slow tail after an event
+XMFO n1 fg vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:8 into n1; twice this pulls n1 past its heavy-load level, and VOUT overshoots to 1.27 V after the step
+XMFG gate fg vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:8 into the gate, which the replica turns into 240 times as much pass current
+XMFX fg ncgb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ off until en_ncg
+
+* RISE SENSE
+XCSR rs vout cap_cmim w=36u l=36u   $ as XCSF; top plate on the sense node, bottom plate on VOUT
+XMRC rd vbp rs vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ weak inversion at the unit current
+XMRQ rs vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ PMOS unit, 0.5 uA
+
+* RISE THRESHOLD AND GAIN
+XMRT rd vbn vss vss sg13_hv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 units, as XMFT
+XMRD rd rd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRM rg rd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:4
+XMRP rg rg vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRB rg vbp vin vin sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as XMFB
+XMRO n1 rg vin vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:4 into n1; more lifts n1 past its light-load level and the fall side answers
+XMRG gate rg vin vin sg13_hv_pmos w=16u l=0.45u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u   $ 1:8 into the gate, whose replica pull-up fades as the gate rises
+XMRX rg ncg vin vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ off until en_ncg
+
+.ends

@@ -122,27 +122,65 @@ shortest bench at the crossings of the ranges, outside CI (`make crossings`).
 
 ![ldo_core layout](doc/plots/ldo_core_layout.png)
 
-ldo_core (ldo_ea, ldo_ncc, Cm and CN) is drawn by `layout/ldo_core.py` from the kit's PCells,
-which KLayout generates into build/layout/pcells. The script reads every size from the three
-cell files, so a resized schematic is drawn again by `make layout`. The rows stand in two
-columns with the Metal3 spine between them. On the right, under Cm, are the stage-1 bias units,
-the large-error pull-down, the boost pair with the n1 preset, stage 2, the cascodes, the pair
-and the mirror. On the left, under CC and CN, are the four rows of boost sinks, the sinks and the
-NCC, whose tail mirror takes two rows and whose pair sits at the top. The input pair (with the
-soft-start input), the boost pair, the NCC pair, the NCC tail mirror, the sinks and the boost
-sinks are common-centroid with dummies, the mirrors interdigitated with dummies, and each sink
-or mirror diode sits in the middle of the devices it feeds. A PMOS row can hold wells on
-different nets, each with its own tie. Every row has its own tie strip, and a ptap1 ring
-surrounds the core. Its own analog configuration, signoff/ldo_core.toml, holds DRC, LVS, one row
-on the core alone and the layout fault.
+ldo_core (ldo_ea, ldo_ncc, ldo_assist, Cm and CN) is drawn by `layout/ldo_core.py` from the
+kit's PCells, which KLayout generates into build/layout/pcells. The script reads every size from
+the four cell files, so a resized schematic is drawn again by `make layout`, and it stops on any
+device, capacitor or net that its floor plan does not place. The rows stand in two columns with
+the Metal3 spine between them, and the MIM capacitors stand in tiers above the rows. Every
+Metal2 track of a row's channels and every trunk of the spine is placed by name, in the order
+that the floor plan lists.
+
+- The right column holds, from the bottom, the input pair with the soft-start input, the boost
+  pair, the tails, the bias units, the large-error pull-down, the cascodes and stage 2, the
+  mirror with the n1 preset, and the assist's NMOS and PMOS rows, under Cm. The pairs stand low,
+  so that vfb, vref and vramp run short from the lower edge, and the rows on n1 stand high.
+- The left column holds the four rows of boost sinks, the sinks and the NCC, whose pair sits at
+  the top under CC and CN. The assist's two sense capacitors stand in a second tier above CC and
+  CN and reach over the spine.
+- A vss track or trunk stands between the high-impedance nets (n1, d1, vfb, the NCC input and
+  the assist's two sense nodes) and the nets that switch at the end of the boost or carry
+  references (ncg, ncgb, pb, vcnb, en, enb, vref, vramp). The script refuses an order that puts
+  one next to the other.
+- The input pair, the boost pair, the NCC pair, the NCC tail mirror, the sinks and the boost
+  sinks are common-centroid with dummies. The stage-1 mirror is ABBA with dummies, the NCC
+  triode replica and load are interleaved about one centroid with dummies, and XMP2 is split
+  about XMP1, each half in an xncc_ps well of its own. The assist's mirrors with more than one
+  output finger stand about their diodes.
+- The top plates of every MIM lie under a vss TopMetal2 cover, joined through TopVia2 to a
+  TopMetal1 frame around the plate. The kit needs slits in TopMetal2 wider than 30 um and
+  forbids them over MIM, so the cover of Cm and of each sense capacitor is four tiles 2 um
+  apart. Cm's cover adds 42 fF from n1 to vss.
+- Each top plate leaves on the spine's side, Cm's included, so that n1 runs short to its trunk.
+- vin and the spine's two outer vss trunks are 2 um wide and supply tracks 0.5 um, with via
+  arrays where they meet. Every vss track of a row runs on to the ptap1 ring on its side, and
+  every vss trunk joins the ring at both ends.
+- Pins stand on Metal3 at the lower edge, apart from vout, gate and nccin at the upper edge.
+
+Its own analog configuration, signoff/ldo_core.toml, holds DRC, LVS, one row on the core alone
+and the layout fault.
 
 | Figure | Value | Run |
 |---|---|---|
-| area, extracted | 38,805 um2 (187 um by 207 um) | `signoff run signoff/ldo_core.toml -j 2` |
-| wiring capacitance, extracted | 1,925 fF | same run |
-| NCC gain at 1 MHz, extracted (schematic) | tt 2.10 (2.14), ss_cold 1.98 (2.03), ff_hot 2.18 (2.23) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
-| LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.10 um of 20 um | `make layout-rules` |
-| smallest wide-line spacing margin, drawn layout (the GDS that is extracted) | Metal4 0.86 um, Metal1 2.84 um | `make layout-rules` |
+| area, extracted | 50,548 um2 (198 um by 255 um) | `signoff run signoff/ldo_core.toml -j 2 --out build/layout/signoff` (SIGNOFF PASS) |
+| wiring capacitance, extracted | 2,484 fF | same run |
+| NCC gain at 1 MHz, extracted (schematic) | tt 2.10 (2.14), ss_cold 1.98 (2.03), ff_hot 2.17 (2.23) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
+| LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.40 um of 20 um | `make layout-rules` |
+| smallest wide-line spacing margin, drawn layout | Metal2, Metal3 and Metal4 0.16 um, Metal5 3.26 um, Metal1 2.84 um | `make layout-rules` |
+
+`layout/wiring.py` reads the wiring of the high-impedance nets from an extraction (`signoff
+extract signoff/ldo_core.toml ldo_core`, then `python3 layout/wiring.py
+build/extracted/ldo_core.spice`). Before is the drawing of commit 23bb509, without the assist,
+and after is this one. The coupling column sums ncg, ncgb, pb, vcnb, en, enb, vref and vramp.
+
+| Net | Total before, fF | Coupling before, fF | Total after, fF | Coupling after, fF |
+|---|---|---|---|---|
+| n1 | 135.1 | 39.8 (pb 14.4, ncgb 12.8, vcnb 11.3) | 158.5 | 6.0 (pb 5.0) |
+| d1 (xea_d1) | 76.1 | 20.1 (en 9.6, ncg 9.5) | 40.9 | 0.6 |
+| vfb | 74.6 | 42.9 (vref 31.5) | 34.6 | 1.8 |
+| NCC input (xncc_ni) | 76.1 | 0.5 | 65.7 | 0.2 |
+
+Of n1's 158.5 fF, 42 fF is Cm's cover. Most of what remains to pb is XMPC's own gate, which lies
+over its n1 well.
 
 ## Use
 
