@@ -5,7 +5,7 @@
 * fast part of a step and n1, where Cm holds the state, is pulled with it.
 
 * FALL SENSE
-XCSF fs vout cap_cmim w=36u l=36u   $ 1.9 pF, 8.7 uA at the 4.5 mV/ns of a full step; top plate on the sense node, bottom plate on VOUT
+XCSF fs vout cap_cmim w=42u l=42u   $ 2.6 pF, 12 uA at the 4.5 mV/ns of a full step; top plate on the sense node, bottom plate on VOUT
 XMFC fd vbn fs vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ weak inversion at the unit current, so that fs moves little before the threshold
 XMFQ fs vbn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ NMOS unit, 0.5 uA; less slows the onset, more costs quiescent current
 
@@ -13,7 +13,7 @@ XMFQ fs vbn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 * The threshold must stay above the sense bias in every mismatch sample. If it fell below, the
 * difference would reach n1 as a DC current 32 times larger, beyond what stage 1 can cancel.
 * The ratio of 1.5 has a sigma of about 0.09 over mismatch at ss_cold.
-XMFT fd vbp vin vin sg13_hv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 units, so 0.25 uA of sense current (0.13 mV/ns) passes before XMFD turns on
+XMFT fd vbp vin vin sg13_hv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 units, so 0.25 uA of sense current (0.09 mV/ns) passes before XMFD turns on
 XMFD fd fd vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFM fg fd vin vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:4, the gain ahead of the output diode keeps fg fast
 XMFN fg fg vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,7 +23,7 @@ XMFG gate fg vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u 
 XMFX fg ncgb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ off until en_ncg
 
 * RISE SENSE
-XCSR rs vout cap_cmim w=36u l=36u   $ as XCSF; top plate on the sense node, bottom plate on VOUT
+XCSR rs vout cap_cmim w=42u l=42u   $ as XCSF; top plate on the sense node, bottom plate on VOUT
 XMRC rd vbp rs vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ weak inversion at the unit current
 XMRQ rs vbp vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ PMOS unit, 0.5 uA
 

@@ -8,7 +8,8 @@ they are marked as extracted or as the full ``signoff run``. Figures marked "mod
 section "Loop model" come from the first cut's nodal model on the gm/ID tables (then
 ``scripts/sizing.py``); that section describes the model that replaced it. The sections up to
 "Sequencer timing" are those of the first cut; the second pass (stage 1 re-biased, the pair set
-flat, the NCC and the bias mended) follows, then the drawn core, the sequencer's own bench and flow, and the loop model.
+flat, the NCC and the bias mended) follows, then the drawn core, the sequencer's own bench and flow,
+the loop model, and the transient assist with the core redrawn around it.
 
 Loop
 ----
@@ -692,3 +693,151 @@ ss_fastrc --at temp=85 --at vdd=1.62 --at iload=0.005``, schematic copy of the c
   57.9 deg at worst, undershoot 54.1 mV, output error -1.07 % at 3 sigma (ss_cold, 85 C, 1.62 V,
   5 mA), noise 124.9 uVrms, NCC margin 17.6 dB, ncg_ugf_ratio 0.948, model_ugf_error 2.0 %,
   ground current 21.4 uA, stage1_headroom 68.3 mV and stage1_headroom_slow_hot 59.3 mV.
+
+Transient assist
+----------------
+
+The assist (``cells/ldo_assist.spice``) has a fall side and a rise side. Each senses VOUT's slope
+as the current of a MIM (2.6 pF in the end, 1.9 pF on the schematic figures below) into a
+common-gate device biased at one unit (0.5 uA at tt). A
+current source of 1.5 units sits on the common gate's drain, so the first 0.25 uA of sense current
+(0.13 mV/ns at VOUT) stays there, and only the part above it reaches a 1:4 mirror and an output
+diode. The diode drives one device into n1 (1:8 pull-down, 1:4 pull-up) and one into the gate
+(1:8 each way). Cm holds the state on n1, and the gate kick covers the first tens of
+nanoseconds. en_ncg releases both outputs, so the soft start and the held NCC input never see
+the assist. Figures below are from ``signoff sim signoff/ldo.toml load_step --schematic`` at the
+corner named, 1.62 V, unless marked otherwise.
+
+- **Before the assist.** On the programme that returns to 0.5 mA before the full step, tt gave
+  944 mV on the 0.5 to 5 mA step and 1446 mV on the release, with the gate at 90 % of its travel
+  113 ns and 201 ns after the edge's start.
+- **Too little sense capacitance, no gate kick.** With 1 pF of sense capacitance and the outputs
+  on n1 alone the step reached 969 to 1064 mV. The onset came about 40 ns late, and n1 moves the
+  gate only as fast as XMNS can pull it. The sense MIMs went to 1.9 pF and each side got a 1:8
+  gate output.
+- **Limit cycle.** With an n1 pull-down of 1:16 and a pull-up of 1:32 the release set off a
+  sustained oscillation near 1.4 MHz, VOUT between 1.1 and 1.3 V, each side triggering the other.
+  A 1:16 pull-up rang once. The n1 outputs went to 1:8 and 1:4. Twice the pull-down overshot to
+  1266 mV after the step.
+- **Slow tail.** Without a bleed, each output diode held a few nanoamps for microseconds after an
+  event. A 1u/16u device on each diode node (about 0.13 uA) ends the tail.
+- **Result on the schematic, every corner and both VIN.** The full step stays at 1103.5 mV or
+  above (ss_cold, 1.62 V) and the release at 1290.5 mV or below (ff_hot, 1.62 V); the gate reaches
+  90 % in 47.7 to 49.4 ns on the step and 50.1 to 52.8 ns on the release. The assist adds 0.97 uA
+  at tt (quiescent 22.4 uA). Phase margin moved by under 0.5 deg (60.4 deg at worst), Q at tt,
+  0.5 mA from 0.641 to 0.647, the held margin from 39.95 to 39.49 deg, noise from 120.6 to
+  120.4 uVrms. Output error at ss_cold is 0.853 % at 3 sigma.
+- **Threshold and mismatch.** A DC check of 40 samples gives the threshold at 1.50 to 1.57 times
+  the sense bias with a sigma of 0.08 to 0.09; the lowest sample was 1.33 and the mean less
+  3 sigma 1.27 at ss_cold. A threshold below the sense bias would send a DC current 32 times
+  larger into n1, which the loop cannot cancel, so the ratio stays at 1.5.
+- **Undershoot goal of 25 mV.** The 0.5 to 1 mA step changes VOUT at only about 0.5 mV/ns, so
+  the assist turns on about 150 ns after the edge starts. Attempts at tt, 1.62 V:
+
+  ==============================================  ==========
+  Change                                          Undershoot
+  ==============================================  ==========
+  final design                                    46.1 mV
+  fall-side bias 1 uA, threshold 1.25 uA          41.6 mV
+  fall-side bias 1 uA, threshold 1.5 uA           47.7 mV
+  smaller first fall mirror                       45.1 mV
+  smaller first mirror and 1 uA bias              40.5 mV
+  threshold ratio 1.25                            38.9 mV
+  threshold ratio 1.25, smaller mirror            37.5 mV
+  threshold ratio 1.15                            34.7 mV
+  ==============================================  ==========
+
+  Every lower figure came from a thinner dead band, which mismatch does not allow (above). The
+  goal stays a stretch row (undershoot_goal) and is not met.
+- **Planted fault.** With both sense MIMs on VSS (tests/faults/assist_blind.patch) the full step
+  gives 944.1 mV and 1446.2 mV at tt, 1.62 V on the schematic, as without the assist, and
+  922.4 mV on the extraction of the final drawing (a copy of the project with the patch).
+
+Drawn core with the assist
+--------------------------
+
+The core was redrawn with the assist in it (``layout/ldo_core.py``). Every row now lists its gate
+and drain tracks bottom up and the spine lists its trunks left to right; the script refuses a
+channel with a missing, extra or repeated net, and a quiet net (n1, d1, vfb, the NCC input, the
+assist's sense nodes) beside a switching or reference one with no VSS track between. Figures are
+from ``signoff extract signoff/ldo_core.toml ldo_core`` and ``signoff run signoff/ldo_core.toml
+-j 2`` on the layout named.
+
+- **Floating shields.** A sign error left the capacitor channel's VSS track short of the spine,
+  so the frames and TopMetal2 covers floated. LVS still matched, because a floating shield is no
+  device; only unnamed nets in the extraction showed it (56 fF to n1). Fixed, and an extraction
+  after any shield change is read for ``net_`` names.
+- **TopMetal2 over Cm.** One plate over Cm broke the 30 um slit rule, and slits are not allowed
+  over a MIM. The cover over Cm and the sense capacitors is four tiles 2 um apart.
+- **TopVia1 enclosure (TV1.d)** at the first shield towers. Via stacks at the frames' feet onto
+  the channel's VSS track replaced them.
+- **Metal4 spacing (M4.b, M4.e).** Once the assist made the right column taller, the left
+  capacitor tracks crossed the spine in Metal4 where the right rows cross too. Those tracks drop
+  to Metal2 at the spine's edge.
+- **TopMetal1 spacing (TM1.b).** 1.3 um between the second tier's frame and the one below. That
+  tier's channel starts 2.5 um higher.
+- **XMPC's well.** XMPC's body is n1, and every gate track crossing its well coupled to n1
+  (14 fF to pb). XMPC stands at the far end of its row in its own well; about 5 fF remains from
+  its own gate.
+- **The assist's inner nodes through the spine.** The first drawing ran fd, fg, rd and rg through
+  four spine trunks and across both assist rows: 46 to 62 fF each, with 17 to 20 fF between
+  neighbours. In the full ``signoff run signoff/ldo.toml`` on it, the full step reached 1034 to
+  1041 mV and the release 1340 to 1344 mV at every corner, against 1103.5 and 1290.5 mV on the
+  schematic, and the 0.5 to 1 mA undershoot 55.1 mV at ff_hot, 1.62 V (limit of its row
+  54.1 mV). The same capacitors added to the schematic at tt, 1.62 V gave 1048.3 and 1332.1 mV,
+  and with them removed from the extraction the step gave 1108.6 and 1281.2 mV. At onset the
+  mirror currents are tens of nanoamps, and each node's delay scales with its capacitance; on the
+  0.5 to 1 mA step fd reached only 1.24 V by 210 ns, so the fall side never fired. The 1.34 V was
+  not the release: the rise side fired 110 ns after the step's start through the fd to rd and
+  rd to rg couplings. Each side's NMOS and PMOS devices now stand one above the other, and the
+  four nodes join through Metal3 risers over named devices instead of trunks: 10 to 16 fF each,
+  under 0.6 fF between them.
+- **Sense capacitors after the redraw.** With the new rows and 1.9 pF the step reached 1093.6 mV
+  and the undershoot 52.4 mV at ff_hot, 1.62 V, 1.7 mV inside its row. Trials with the schematic
+  assist placed in that extraction gave 49.4 mV for 2.6 pF and 46.8 mV for 3.5 pF, but 3.5 pF
+  deepened the dip after the release (1170 against 1183 mV). The sense MIMs are 2.6 pF
+  (42 um). On the extraction (``signoff sim signoff/ldo.toml load_step``, every corner and both
+  VIN) the step stays at 1097.0 mV or above, the release at 1288.8 mV or below, the gate reaches
+  90 % in 49.0 to 53.5 ns, and the undershoot is 45.1 to 47.2 mV.
+- **Ringing after a release on the extraction.** The two sides now fire in turn for about three
+  half-cycles near 200 ns apart: at ss_cold, 1.98 V VOUT falls to 1162 mV after the release and
+  is back within 4 mV of 1.2 V about 2.5 us after the edge; the step overshoots to 1247 mV at
+  ff_hot, 1.98 V. The schematic shows none of it, and 1.9 pF showed less (1180 and 1234 mV). The
+  slower decay of fg and rg through their wiring is the likely cause; a stronger bleed, which
+  costs no quiescent current, was not tried. Both stay inside 1.08 to 1.32 V.
+- **Wake at ff_hot, 5 mA.** At en_ncg the boost ends and the NCC hold releases, and n1 and the
+  gate step up about 14 mV. On the redrawn core VOUT dips to 1173.9 mV there, 26 mV below
+  1.2 V, so the wake bench's time to 2 % reads 4.52 us at ff_hot (2.42 us on the schematic) and
+  the PG margin 0.29 us; wake_time is a row at ss_cold only, where it reads 3.29 us. It is not
+  the assist: with every assist device removed from the extraction the figure stays at
+  4.519 us. Removing ncg's couplings in the extraction (ncg to ncgb, 40 fF, adjacent trunks,
+  together with ncg to vbn, 21 fF) gives 2.39 us, but the dip is still 22.4 to 23.7 mV, so a
+  shield alone would leave little margin. The en_ncg transition in ldo_ea and the NCC is where
+  the margin must come from; it is not mended yet.
+- **Faults that slip a net.** With the tracks listed by name, the planted faults that move a
+  capacitor plate to another net (Cm to the gate, the sense MIMs to VSS) no longer drew: the
+  capacitor's channel had no track for the new net, and the script refused it. A designer who
+  moves a plate in the schematic moves it in the floor plan's track list too, so both patches now
+  carry the two edits, and the drawn core carries the slip.
+- **Cm on the gate no longer drooped.** With the assist, the fault cm_on_gate stopped moving the
+  undershoot row (78 to 126 mV against 200 mV): the loop no longer regulated, and VOUT sat near
+  1.5 V and swung by 115 to 212 mV before the step, so the undershoot was read against a
+  meaningless level. load_step now refuses a run whose output before the step is more than
+  36 mV from 1.2 V or moves by more than 5 mV, and such a run gives no figure. The fault is
+  caught by its row again (tt, 1.62 V: 1492 mV and 212 mV before the step, no figure).
+
+Sequencer reset
+---------------
+
+- **Unsynchronised release.** RST_N reached every flip-flop directly. A release inside one
+  flip-flop's recovery window let primed leave reset an edge before en_meta, so armed rose while
+  en_sync still read 0 and reset_bias pulsed with EN high. RST_N now resets two flip-flops of its
+  own, and their output resets the rest, so every other flip-flop leaves reset on one edge
+  (``signoff sim signoff/ldo.toml seq_bench``: 0 failures in 71,211 checks; with the old RTL on
+  the new cases, 45 failures, all from the three late releases with EN high).
+- **pb floats either way.** With XMPBO removed, pb sat 113.9 mV above VIN at 27 C and 136.8 mV
+  below it at 85 C (headroom, tt, schematic copy). The headroom deck's check takes the distance
+  from VIN either way.
+- **Existence test in ngspice.** ``if $?&vector`` is substituted before the run, and unquoted the
+  lexer splits ``$?&`` at the ampersand. The loop deck quotes it into a variable and reads that
+  into a vector.

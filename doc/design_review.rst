@@ -403,3 +403,113 @@ partly on (undershoot of a small step unchanged, a 1.75 mV bounce); full steps a
 the pull-down (time below 1.176 V from 3.46 to 1.44 us at ss_cold); VIN dips; the end of the boost
 at en_ncg (a 4 mV dip at ss_cold); the NCC input path in triode at ss_cold (140 us back, as
 measured); quiescent current (24 uA by hand, 24.2 uA in the run).
+
+Review of the signed-off design
+-------------------------------
+
+The design of the third pass was read as at a design review and run outside its rows: its
+netlists and operating points, the gate's travel on load steps, mode changes through the
+sequencer, the loop's crossings, the sequencer's reset in Icarus, and the drawn core's placement,
+wiring and extraction. A reviewer who had no part in the plan then read the plan for the work
+beyond the specification (DR26 to DR30), and a power-up with VIN arriving after EN was run
+(DR31). No limit was eased. DR27 to DR31 belong to the window power-good, the trimmed output and
+the light load range, which are not built yet; their rows give the fix that the plan takes and
+say so. The status of the other rows comes from the full ``signoff run`` named in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and status
+   * - DR21
+     - Stage 2 does not slew the gate within a 50 ns load edge. The gate took 115 to 220 ns to
+       cover 90 % of its travel on 0.5 to 5 mA and back, and a true full step reached 0.886 V,
+       its release 1.489 V, above 1.32 V for up to 2.8 us.
+     - high
+     - The transient assist (ldo_assist, inside ldo_core): VOUT's slope through two sense MIMs,
+       class B with a dead band, pulling n1 and kicking the gate.
+     - @DR21@
+   * - DR22
+     - load_step's full step started from 1 mA, since the repeat step never returned to 0.5 mA.
+     - medium
+     - The programme returns to 0.5 mA 10 us before the full step, and the bench prints the
+       gate's 90 % times.
+     - load_step. Without the assist the true full step reached 925 mV and 1457 mV at tt,
+       1.62 V, with the gate at 90 % after 121 and 209 ns (``signoff sim signoff/ldo.toml
+       load_step``, extracted core of the third pass). Done.
+   * - DR23
+     - RST_N was released asynchronously. A flip-flop that missed its recovery window let armed
+       rise while en_sync still read 0, and reset_bias pulsed with EN high.
+     - high
+     - RST_N resets two flip-flops of its own, whose output resets the rest, so every other
+       flip-flop leaves reset on one edge.
+     - seq_bench with releases 2 ps before an edge and one flip-flop held for one more edge; it
+       fails if a latch reset is high while EN has been high for three edges. 0 failures in
+       71,211 checks; the old RTL gives 45 failures on the same cases. Planted fault
+       reset_unsynchronised (the synchroniser removed), caught by sequencer_bench. The routed
+       sequencer keeps 98.9 ns of setup and 0.108 ns of hold slack. @RUN@
+   * - DR24
+     - The loop bench checked VOUT but not the NCC input before its .ac. pb floated whenever the
+       boost was off with EN high.
+     - low
+     - The loop bench refuses an NCC input more than 10 mV off its bias, as ncc_loop does. XMPBO
+       pulls pb to VIN while the boost is off.
+     - loop prints ncc_in_dev_mv and stops above 10 mV (0.009 to 0.015 mV at tt, extracted).
+       headroom prints pb_below_vin_mv (under 0.001 mV) and XMPC's current (about 1 pA at most)
+       with the boost off, and stops if pb is more than 50 mV from VIN; without XMPBO pb sat
+       113.9 mV above VIN at 27 C and 136.8 mV below it at 85 C (tt, schematic copy). Done.
+   * - DR25
+     - The drawn core's wiring: n1 and d1 beside nets that switch at the end of the boost, vfb
+       beside vref, the stage-1 mirror ABAB, the NCC's ratioed devices apart, the MIM top plates
+       open above, single 0.3 um supplies, and an automatic track assignment.
+     - medium
+     - Redrawn with tracks and trunks in the floor plan's order, VSS shields between quiet and
+       switching nets, the mirror ABBA, the NCC triode replica and load interleaved with dummies,
+       XMP2 split about XMP1, VSS TopMetal2 over every MIM, 2 um supplies with via arrays, Cm's
+       top plate on the spine side. vfb's wire load outside the core (6.4 fF) comes from the
+       extraction's 0.21 fF/um over a 30 um run.
+     - ``layout/wiring.py`` on the extractions before and after: coupling to switching and
+       reference nets from 39.8 to 6.0 fF on n1, 20.1 to 0.6 fF on d1, 42.9 to 1.8 fF on vfb,
+       0.5 to 0.2 fF on the NCC input (README, Layout). ``signoff run signoff/ldo_core.toml``:
+       SIGNOFF PASS. The extracted rows of ldo.toml: @DR25@
+   * - DR26
+     - An assist that injects current into the gate alone lasts only while it flows, and a
+       class-AB assist biased at 1 uA moves the crossing.
+     - high
+     - The assist pulls n1, where Cm holds the state, and kicks the gate; class B with a dead
+       band of half a unit above its sense bias, released with en_ncg.
+     - @DR26@
+   * - DR27
+     - In LP the blocks left unscaled already take the 5 uA, and the NCC input hold turns on the
+       wake boost.
+     - high
+     - A line-by-line LP budget with the bias scaled, the assist and boost off, and an LP hold of
+       its own.
+     - Later work (the light load range), not built; listed in signoff/pending.
+   * - DR28
+     - Turning the NCC off in LP moves its input by about 0.9 V and kicks the gate through CC.
+     - high
+     - The NCC input moves at most about 50 mV across an LP change.
+     - Later work (the light load range), not built; listed in signoff/pending.
+   * - DR29
+     - A core reset with EN high would rewrite TRIM from a register that may reset to 0000.
+     - medium
+     - Two's-complement code, TRIM written as held levels only on a wake from off, read back from
+       the en_bias latch.
+     - Later work (the trimmed output), not built; listed in signoff/pending.
+   * - DR30
+     - VIN and VOUT straps sized only for electromigration drop 10 to 20 mV at 5 mA.
+     - medium
+     - Straps for under 5 mV in all; the divider Kelvin-connected to the VOUT pin.
+     - Later work (the drawn macro), not built; listed in signoff/pending.
+   * - DR31
+     - With VCORE up and EN high before VIN arrives, VOUT peaks at 1.47 V (tt) and 1.67 V
+       (ff_hot), and the timer raises PG while it is there.
+     - high
+     - A VIN under-voltage lock-out holds the soft start and the gate until VIN is valid, and
+       ldo_seq counts its wake only once it reads that back; PG from the window comparator.
+     - Later work (the window power-good), not built; listed in signoff/pending.

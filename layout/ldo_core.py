@@ -140,10 +140,23 @@ RIGHT_ROWS = [
         "vin ncgb ncg en xea_pb vss gate xea_d1 n1",
         "n1 vss xea_d1 vss xea_d2 gate vin xea_tb xea_ts xea_vcn xea_pcs vss xea_pb xea_vcnb",
         {"A": "XMMD", "B": "XMMO"}, jumpers={"n1": 2}),
-    Row("xas", "assist_nmos", None, "D O G XMFN G O D XMFX XMFB XMFC XMFQ XMRT XMRD XMRM",
-        "vss ncgb vss vbn xas_rd xas_fg", "n1 vss gate xas_fg xas_fd xas_rd xas_rg vss xas_fs", ASSIST_FALL),
-    Row("xas", "assist_pmos", "vin", "D G O G XMRP G O G D XMRX XMRB XMRQ XMRC M XMFD M XMFT",
-        "vin ncg vss vbp xas_fd xas_rg", "n1 vss gate vin xas_rg xas_rd xas_fg xas_fd vss xas_rs", ASSIST_RISE),
+    Row("xas", "assist_nmos", None, "XMFB XMFX D O G XMFN G O D XMRM XMRD XMRT XMFQ XMFC",
+        "vss ncgb vss xas_rd vbn xas_fg", "n1 vss gate xas_fg xas_rg xas_rd xas_fd vss xas_fs", ASSIST_FALL),
+    Row("xas", "assist_pmos", "vin", "XMRB XMRX D G O G XMRP G O G D M XMFD M XMFT XMRC XMRQ",
+        "vin ncg vss vbp xas_fd xas_rg", "n1 vss gate xas_fg vin xas_rg xas_fd xas_rd vss xas_rs", ASSIST_RISE),
+]
+
+# RISERS
+# The assist's inner nets stay off the spine. A riser is a Metal3 line over the named device of the
+# named row, and it joins every track of its net in that column. These nodes swing on tens of
+# nanoamps at the onset of an event, so their wiring adds directly to the assist's delay: each side's
+# NMOS and PMOS devices stand one above the other, and the long bleeds stand at the spine's end of
+# their rows with their drains toward the mirrors.
+RISERS = [
+    ("xas_rg", "assist_nmos", "XMRM"),
+    ("xas_fg", "assist_nmos", "XMRD"),
+    ("xas_rd", "assist_nmos", "XMRT"),
+    ("xas_fd", "assist_pmos", "XMFT"),
 ]
 
 # Trunks of the spine, left to right. The outer two carry the rows' vss. The NCC input stands next
@@ -151,7 +164,7 @@ RIGHT_ROWS = [
 # cross few other trunks.
 SPINE = ("vss xncc_ni xncc_vcm xncc_kg xncc_p1 xncc_n2 xncc_tail xncc_kick xncc_ps ncout nccin enb en ncgb ncg "
          "vbn vbp vin xea_vsb xea_vs xea_flb xea_frb xea_fl xea_fr xea_bs xea_bx xea_pcs xea_tb xea_ts xea_vcn "
-         "xea_d2 gate vout xas_fd xas_fg xas_rd xas_rg xea_vcnb xea_pb vref vramp vss vfb xea_d1 vss n1 vss "
+         "xea_d2 gate vout xea_vcnb xea_pb vref vramp vss vfb xea_d1 vss n1 vss "
          "xas_fs xas_rs vss").split()
 
 # Ports pinned on the upper edge, toward the pass device; the others leave at the lower edge, toward
@@ -854,6 +867,15 @@ def build():
                     shared[net] = shared.get(net, 0) + 1
             for net in plan.row.jumpers:
                 shared[net] -= 1
+    for net, row_name, device in RISERS:
+        side, plan = next(((side, plan) for side, rows in plans.items() for plan in rows
+                           if plan.row.name == row_name), (None, None))
+        if plan is None or not any(unit.device == f"{plan.row.block}/{device}" for unit in plan.units):
+            raise SystemExit(f"riser {net}: no device {device} in row {row_name}")
+        joined = sum(net in nets for other in plans[side] for nets in channel_nets(other))
+        if joined < 2:
+            raise SystemExit(f"riser {net} joins nothing")
+        shared[net] -= joined - 1
     for key in caps:
         for net in devices[key].nets:
             shared[net] = shared.get(net, 0) + 1
@@ -898,6 +920,20 @@ def build():
             jumpers += [(x, *(channel.y[channel.order.index(net)] for channel in row_channels))
                         for net, x in jumper_x.items()]
         tops[side] = y
+    risers = []
+    for net, row_name, device in RISERS:
+        side = next(side for side, rows in plans.items() if any(plan.row.name == row_name for plan in rows))
+        plan = next(plan for plan in plans[side] if plan.row.name == row_name)
+        unit, pcell, offset = next(placement for placement in plan.placements
+                                   if placement[0].device == f"{plan.row.block}/{device}")
+        x = (0.0 if side == "left" else right_x) + offset + (pcell.active[0] + pcell.active[2]) / 2
+        ys = []
+        for row_channels, jumper_x in channels[side]:
+            for channel in row_channels:
+                if net in channel.order:
+                    jumper_x[net] = x
+                    ys.append(channel.y[channel.order.index(net)])
+        risers.append((x, min(ys), max(ys)))
     tiers = place_mims(devices, pcells, tops, right_x)
     vss_trunks = [(x, trunk_width(net, index) / 2) for index, (net, x) in enumerate(zip(SPINE, centres))
                   if net == "vss"]
@@ -924,7 +960,7 @@ def build():
             for channel in row_channels:
                 for net, y in draw_tracks(top, channel, side, trunk_x, spine, jumper_x, ring):
                     reach.setdefault(net, []).append(y)
-    for x, y0, y1 in jumpers:
+    for x, y0, y1 in jumpers + risers:
         draw_jumper(top, x, y0, y1)
     for channel, mims in tiers:
         for mim in mims:

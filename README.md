@@ -4,11 +4,14 @@ A hard LDO macro on IHP SG13G2 for retention and always-on domains. It regulates
 VIN of 1.62 to 1.98 V over -20 to 85 C, at loads of 0.5 to 5 mA into 1 nF of domain capacitance,
 powers down to nanoamps, and wakes under its own sequencer within 40 cycles of an 8 MHz clock.
 Negative capacitance generation (NCG) at the pass gate cancels part of the gate capacitance, so
-the Miller capacitor can be cut back for the same phase margin.
+the Miller capacitor can be cut back for the same phase margin. A transient assist, class B with
+a dead band, senses VOUT's slope through two small capacitors and pulls n1 and the pass gate on
+fast load edges, so that a full 0.5 to 5 mA step in 50 ns and its release stay inside the 1.2 V
+domain's window of 1.08 to 1.32 V.
 
 Every analog block is hand-written SPICE on sg13_hv devices, rppd resistors and MIM capacitors,
-with junction areas. ldo_core (the error amplifier, the negative-capacitance amplifier, Cm and CN)
-is drawn (see Layout below), and every bench that instantiates it simulates its extraction. The
+with junction areas. ldo_core (the error amplifier, the negative-capacitance amplifier, the
+transient assist, Cm and CN) is drawn (see Layout below), and every bench that instantiates it simulates its extraction. The
 other blocks are simulated as schematic with estimated wire loads. A Python model of the loop
 (model/ldo_model.py) takes its parameters from block simulations at each corner and is compared
 with the transistors. The sequencer has a self-checking testbench around a Python reference and
@@ -30,11 +33,12 @@ written from the last signoff run.
                               VFB ───▶    ▲                      │   ▲                           │
                                           └──── Cm ──────────────┼───┼───────────────────────────┤
                                                     ldo_ncc (K=2) ─ CN                          ldo_div
+                                   ldo_assist (en_ncg): VOUT's slope ──▶ n1 and gate              │
                                                                                                   │
                                                                                                  VFB
 ```
 
-ldo_core holds ldo_ea, ldo_ncc, Cm and CN; ldo_top joins the analog blocks and the three latches.
+ldo_core holds ldo_ea, ldo_ncc, ldo_assist, Cm and CN; ldo_top joins the analog blocks and the three latches.
 The sequencer (rtl/ldo_seq.sv) runs in the whole-circuit bench through ngspice's d_cosim with
 Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 
@@ -161,7 +165,7 @@ and the layout fault.
 
 | Figure | Value | Run |
 |---|---|---|
-| area, extracted | 50,548 um2 (198 um by 255 um) | `signoff run signoff/ldo_core.toml -j 2 --out build/layout/signoff` (SIGNOFF PASS) |
+| area, extracted | 49,935 um2 | `signoff run signoff/ldo_core.toml -j 2 --out build/assist2/core` (SIGNOFF PASS) |
 | wiring capacitance, extracted | 2,484 fF | same run |
 | NCC gain at 1 MHz, extracted (schematic) | tt 2.10 (2.14), ss_cold 1.98 (2.03), ff_hot 2.17 (2.23) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
 | LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.40 um of 20 um | `make layout-rules` |
@@ -174,12 +178,12 @@ and after is this one. The coupling column sums ncg, ncgb, pb, vcnb, en, enb, vr
 
 | Net | Total before, fF | Coupling before, fF | Total after, fF | Coupling after, fF |
 |---|---|---|---|---|
-| n1 | 135.1 | 39.8 (pb 14.4, ncgb 12.8, vcnb 11.3) | 158.5 | 6.0 (pb 5.0) |
+| n1 | 135.1 | 39.8 (pb 14.4, ncgb 12.8, vcnb 11.3) | 164.3 | 6.0 (pb 5.0) |
 | d1 (xea_d1) | 76.1 | 20.1 (en 9.6, ncg 9.5) | 40.9 | 0.6 |
 | vfb | 74.6 | 42.9 (vref 31.5) | 34.6 | 1.8 |
 | NCC input (xncc_ni) | 76.1 | 0.5 | 65.7 | 0.2 |
 
-Of n1's 158.5 fF, 42 fF is Cm's cover. Most of what remains to pb is XMPC's own gate, which lies
+Of n1's 164.3 fF, 42 fF is Cm's cover. Most of what remains to pb is XMPC's own gate, which lies
 over its n1 well.
 
 ## Use
