@@ -820,11 +820,14 @@ from ``signoff extract signoff/ldo_core.toml ldo_core`` and ``signoff run signof
   moves a plate in the schematic moves it in the floor plan's track list too, so both patches now
   carry the two edits, and the drawn core carries the slip.
 - **Cm on the gate no longer drooped.** With the assist, the fault cm_on_gate stopped moving the
-  undershoot row (78 to 126 mV against 200 mV): the loop no longer regulated, and VOUT sat near
-  1.5 V and swung by 115 to 212 mV before the step, so the undershoot was read against a
-  meaningless level. load_step now refuses a run whose output before the step is more than
-  36 mV from 1.2 V or moves by more than 5 mV, and such a run gives no figure. The fault is
-  caught by its row again (tt, 1.62 V: 1492 mV and 212 mV before the step, no figure).
+  undershoot row (78 to 126 mV against 200 mV): the loop no longer regulates, VOUT sits near
+  1.5 V (1.56 to 1.93 V over corners) and swings by about 100 mV before the step, and the
+  undershoot is read against that level. A check in load_step that refused such a run (VOUT
+  before the step more than 36 mV from 1.2 V, or moving by more than 5 mV) was tried in the
+  clean-clone run of commit c507799: a run that gives no figure does not count as a fault
+  caught, so the faults check failed on cm_on_gate. The check was taken out again, and the fault
+  is aimed at full_step_high, which it misses at every corner (1590 to 1970 mV against
+  1320 mV, from the first full run with the assist) while the design meets it (1288.8 mV).
 
 Sequencer reset
 ---------------

@@ -432,7 +432,12 @@ say so. The status of the other rows comes from the full ``signoff run`` named i
      - high
      - The transient assist (ldo_assist, inside ldo_core): VOUT's slope through two sense MIMs,
        class B with a dead band, pulling n1 and kicking the gate.
-     - @DR21@
+     - Project rows full_step_low, full_step_high, gate_travel_step and gate_travel_release,
+       every corner and both VIN, on the extracted core (full ``signoff run signoff/ldo.toml``
+       of commit c507799): the full step stays at 1097.0 mV or above and its release at
+       1288.8 mV or below, and the gate reaches 90 % of its travel 49.0 to 53.5 ns after the
+       edge's start, so stage 2 with the assist slews the gate within the edge. Met. The
+       planted fault assist_blind (both sense MIMs on VSS) is caught by full_step_low.
    * - DR22
      - load_step's full step started from 1 mA, since the repeat step never returned to 0.5 mA.
      - medium
@@ -449,9 +454,10 @@ say so. The status of the other rows comes from the full ``signoff run`` named i
        flip-flop leaves reset on one edge.
      - seq_bench with releases 2 ps before an edge and one flip-flop held for one more edge; it
        fails if a latch reset is high while EN has been high for three edges. 0 failures in
-       71,211 checks; the old RTL gives 45 failures on the same cases. Planted fault
+       71,211 checks; the old RTL, on cases of its own timing with the same late releases, gives
+       45 failures. Planted fault
        reset_unsynchronised (the synchroniser removed), caught by sequencer_bench. The routed
-       sequencer keeps 98.9 ns of setup and 0.108 ns of hold slack. @RUN@
+       sequencer keeps 98.9 ns of setup and 0.108 ns of hold slack. (``signoff run signoff/ldo.toml`` of commit c507799.)
    * - DR24
      - The loop bench checked VOUT but not the NCC input before its .ac. pb floated whenever the
        boost was off with EN high.
@@ -475,14 +481,19 @@ say so. The status of the other rows comes from the full ``signoff run`` named i
      - ``layout/wiring.py`` on the extractions before and after: coupling to switching and
        reference nets from 39.8 to 6.0 fF on n1, 20.1 to 0.6 fF on d1, 42.9 to 1.8 fF on vfb,
        0.5 to 0.2 fF on the NCC input (README, Layout). ``signoff run signoff/ldo_core.toml``:
-       SIGNOFF PASS. The extracted rows of ldo.toml: @DR25@
+       SIGNOFF PASS. The extracted rows of ldo.toml: every one met in the same run.
    * - DR26
      - An assist that injects current into the gate alone lasts only while it flows, and a
        class-AB assist biased at 1 uA moves the crossing.
      - high
      - The assist pulls n1, where Cm holds the state, and kicks the gate; class B with a dead
        band of half a unit above its sense bias, released with en_ncg.
-     - @DR26@
+     - phase_margin 57.0 deg at worst (57.9 before the assist and the redraw), Q printed by the
+       loop bench, phase_margin_held 35.7 deg, ncc_gain_margin 19.4 dB, output_error
+       -0.96 % at 3 sigma, noise 124.5 uVrms, ground current 22.4 uA (goal 25 uA), and the
+       0.5 to 1 mA undershoot 47.2 mV (row undershoot_with_assist, no worse than 54.1 mV), all
+       from the same run. The 25 mV goal of that step is missed (stretch row undershoot_goal,
+       attempts in the design notes). Met apart from the goal.
    * - DR27
      - In LP the blocks left unscaled already take the 5 uA, and the NCC input hold turns on the
        wake boost.

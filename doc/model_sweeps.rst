@@ -29,74 +29,74 @@ tt
      - UGF error, %
      - Status
    * - 0.5
-     - 1133.14
-     - 60.87
-     - 1126.12
-     - 61.65
-     - 0.62
+     - 1119.88
+     - 60.06
+     - 1111.20
+     - 60.73
+     - 0.78
      - met
    * - 1
-     - 1662.05
-     - 65.01
-     - 1654.43
-     - 65.57
-     - 0.46
+     - 1635.90
+     - 64.23
+     - 1624.55
+     - 64.67
+     - 0.70
      - met
    * - 1.5
-     - 2087.13
-     - 66.73
-     - 2074.14
-     - 67.17
-     - 0.63
+     - 2048.06
+     - 66.05
+     - 2029.53
+     - 66.41
+     - 0.91
      - met
    * - 2
-     - 2449.38
-     - 67.69
-     - 2428.22
-     - 68.10
-     - 0.87
+     - 2398.66
+     - 67.13
+     - 2370.76
+     - 67.50
+     - 1.18
      - met
    * - 2.5
-     - 2766.82
-     - 68.34
-     - 2736.41
-     - 68.77
-     - 1.11
+     - 2706.03
+     - 67.89
+     - 2668.02
+     - 68.30
+     - 1.42
      - met
    * - 3
-     - 3049.49
-     - 68.83
-     - 3009.72
-     - 69.31
-     - 1.32
+     - 2980.12
+     - 68.49
+     - 2932.04
+     - 68.95
+     - 1.64
      - met
    * - 3.5
-     - 3303.69
-     - 69.26
-     - 3254.61
-     - 69.78
-     - 1.51
+     - 3226.96
+     - 69.00
+     - 3169.55
+     - 69.53
+     - 1.81
      - met
    * - 4
-     - 3533.87
-     - 69.66
-     - 3475.92
-     - 70.24
-     - 1.67
+     - 3450.81
+     - 69.47
+     - 3384.41
+     - 70.06
+     - 1.96
      - met
    * - 4.5
-     - 3743.08
-     - 70.06
-     - 3676.73
-     - 70.68
-     - 1.80
+     - 3654.58
+     - 69.92
+     - 3579.86
+     - 70.58
+     - 2.09
      - met
    * - 5
-     - 3933.71
-     - 70.47
-     - 3859.43
-     - 71.14
-     - 1.92
+     - 3840.42
+     - 70.38
+     - 3758.09
+     - 71.09
+     - 2.19
      - met
 
 ss_cold
@@ -113,74 +113,74 @@ ss_cold
      - UGF error, %
      - Status
    * - 0.5
-     - 1207.80
-     - 63.22
-     - 1208.42
-     - 63.68
-     - -0.05
+     - 1195.33
+     - 62.38
+     - 1191.51
+     - 62.81
+     - 0.32
      - met
    * - 1
-     - 1773.79
-     - 66.59
-     - 1769.04
-     - 66.88
-     - 0.27
+     - 1745.09
+     - 65.86
+     - 1735.85
+     - 66.08
+     - 0.53
      - met
    * - 1.5
-     - 2215.15
-     - 68.13
-     - 2200.68
-     - 68.42
-     - 0.66
+     - 2101.71
+     - 66.39
+     - 2153.10
+     - 67.79
+     - -2.39
      - met
    * - 2
-     - 2579.51
-     - 69.19
-     - 2554.54
-     - 69.54
-     - 0.98
+     - 2526.73
+     - 68.73
+     - 2495.40
+     - 69.07
+     - 1.26
      - met
    * - 2.5
-     - 2887.65
-     - 70.10
-     - 2852.61
-     - 70.52
-     - 1.23
+     - 2826.08
+     - 69.76
+     - 2784.30
+     - 70.18
+     - 1.50
      - met
    * - 3
-     - 3151.20
-     - 71.00
-     - 3106.70
-     - 71.48
-     - 1.43
+     - 3082.51
+     - 70.74
+     - 3031.12
+     - 71.24
+     - 1.70
      - met
    * - 3.5
-     - 3377.38
-     - 71.93
-     - 3324.24
-     - 72.47
-     - 1.60
+     - 3302.93
+     - 71.75
+     - 3243.01
+     - 72.31
+     - 1.85
      - met
    * - 4
-     - 3570.92
-     - 72.93
-     - 3509.66
-     - 73.51
-     - 1.75
+     - 3491.73
+     - 72.81
+     - 3423.78
+     - 73.42
+     - 1.98
      - met
    * - 4.5
-     - 3734.63
-     - 74.72
-     - 3665.94
-     - 74.63
-     - 1.87
+     - 3651.63
+     - 74.64
+     - 3576.77
+     - 74.60
+     - 2.09
      - met
    * - 5
-     - 3870.36
-     - 75.90
-     - 3794.82
-     - 75.85
-     - 1.99
+     - 3784.07
+     - 75.87
+     - 3702.61
+     - 75.87
+     - 2.20
      - met
 
 ff_hot
@@ -197,74 +197,74 @@ ff_hot
      - UGF error, %
      - Status
    * - 0.5
-     - 1047.09
-     - 57.07
-     - 1039.44
-     - 57.91
-     - 0.74
+     - 1035.94
+     - 56.27
+     - 1027.09
+     - 57.01
+     - 0.86
      - met
    * - 1
-     - 1515.62
-     - 62.60
-     - 1509.02
-     - 63.22
-     - 0.44
+     - 1494.35
+     - 61.75
+     - 1484.79
+     - 62.25
+     - 0.64
      - met
    * - 1.5
-     - 1899.86
-     - 64.96
-     - 1890.71
-     - 65.46
-     - 0.48
+     - 1867.12
+     - 64.16
+     - 1853.33
+     - 64.53
+     - 0.74
      - met
    * - 2
-     - 2232.56
-     - 66.28
-     - 2218.25
-     - 66.70
-     - 0.65
+     - 2188.70
+     - 65.57
+     - 2168.23
+     - 65.89
+     - 0.94
      - met
    * - 2.5
-     - 2528.70
-     - 67.11
-     - 2507.66
-     - 67.51
-     - 0.84
+     - 2474.55
+     - 66.50
+     - 2446.10
+     - 66.82
+     - 1.16
      - met
    * - 3
-     - 2796.65
-     - 67.69
-     - 2767.84
-     - 68.09
-     - 1.04
+     - 2733.23
+     - 67.17
+     - 2696.25
+     - 67.53
+     - 1.37
      - met
    * - 3.5
-     - 3041.68
-     - 68.12
-     - 3004.90
-     - 68.56
-     - 1.22
+     - 2969.94
+     - 67.69
+     - 2924.32
+     - 68.10
+     - 1.56
      - met
    * - 4
-     - 3267.35
-     - 68.47
-     - 3222.43
-     - 68.94
-     - 1.39
+     - 3188.19
+     - 68.12
+     - 3134.25
+     - 68.58
+     - 1.72
      - met
    * - 4.5
-     - 3476.28
-     - 68.77
-     - 3423.48
-     - 69.28
-     - 1.54
+     - 3390.63
+     - 68.49
+     - 3328.58
+     - 69.01
+     - 1.86
      - met
    * - 5
-     - 3670.71
-     - 69.04
-     - 3610.14
-     - 69.59
-     - 1.68
+     - 3579.05
+     - 68.82
+     - 3509.25
+     - 69.39
+     - 1.99
      - met
 
 Output noise
@@ -287,48 +287,48 @@ each from a .noise run of the blocks, and the divider's thermal noise, integrate
      - Status
    * - tt
      - 0.5
-     - 125.3
-     - 124.9
+     - 124.8
+     - 124.5
      - 3259
      - 331
-     - 173
+     - 172
      - met
    * - tt
      - 5
-     - 110.4
-     - 110.0
+     - 109.9
+     - 109.5
      - 3259
      - 331
      - 168
      - met
    * - ss_cold
      - 0.5
-     - 108.8
-     - 108.7
+     - 108.3
+     - 108.4
      - 3008
      - 307
-     - 160
+     - 159
      - met
    * - ss_cold
      - 5
-     - 95.4
      - 95.0
+     - 94.7
      - 3008
      - 307
      - 153
      - met
    * - ff_hot
      - 0.5
-     - 146.7
      - 146.0
+     - 145.4
      - 3526
      - 355
      - 185
      - met
    * - ff_hot
      - 5
-     - 126.9
      - 126.3
+     - 125.7
      - 3526
      - 355
      - 181
@@ -355,58 +355,58 @@ held node's current per volt of VIN. The specification sets no limit.
      - PSRR at 1 MHz, dB (transistors)
    * - tt
      - 0.5
-     - 66.2
-     - 26.2
-     - 6.7
-     - -1.0
-     - 27.9
-     - 46.18
-     - -0.79
+     - 66.0
+     - 26.0
+     - 6.5
+     - -1.1
+     - 28.4
+     - 46.00
+     - -0.91
    * - tt
      - 5
-     - 65.9
-     - 25.9
-     - 6.6
+     - 65.7
+     - 25.7
+     - 6.5
      - -1.1
-     - 7.4
-     - 45.69
-     - -1.19
+     - 7.6
+     - 45.52
+     - -1.26
    * - ss_cold
      - 0.5
-     - 64.7
-     - 24.7
-     - 5.5
-     - -0.8
-     - 26.8
-     - 44.66
-     - -0.63
+     - 64.5
+     - 24.6
+     - 5.4
+     - -0.9
+     - 27.2
+     - 44.50
+     - -0.72
    * - ss_cold
      - 5
-     - 63.9
-     - 23.9
-     - 5.1
+     - 63.8
+     - 23.8
+     - 5.0
      - -1.0
-     - 7.2
-     - 43.37
-     - -1.47
+     - 7.3
+     - 43.21
+     - -1.53
    * - ff_hot
      - 0.5
-     - 67.9
-     - 27.9
-     - 8.2
-     - -1.3
-     - 29.4
-     - 47.91
-     - -1.06
+     - 67.8
+     - 27.8
+     - 8.0
+     - -1.4
+     - 29.9
+     - 47.73
+     - -1.18
    * - ff_hot
      - 5
-     - 67.7
-     - 27.8
-     - 8.2
+     - 67.6
+     - 27.6
+     - 8.1
      - -1.3
-     - 8.4
-     - 47.64
-     - -1.23
+     - 8.6
+     - 47.46
+     - -1.31
 
 Misses
 ------

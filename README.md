@@ -58,6 +58,15 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 
 ## Results
 
+The table below and the datasheet are still those of the third pass (commit 86b3bec), before the
+transient assist and the redrawn core, and were not written again in this pass. The figures of
+the assist's rows, from the full `signoff run signoff/ldo.toml` of commit c507799 on the extracted
+core, are: lowest VOUT on the 0.5 to 5 mA step and its release 1097.0 mV (at least 1080), highest
+1288.8 mV (at most 1320), the gate at 90 % of its travel after 50.4 ns on the step and 53.5 ns on
+the release (at most 100), the 0.5 to 1 mA undershoot 47.2 mV (at most 54.1, goal 25, missed),
+ground current 22.4 uA (goal 25), phase margin 57.0 deg, held margin 35.7 deg, NCC margin
+19.4 dB and output error -0.96 % at 3 sigma.
+
 <!-- results: written by scripts/datasheet.py -->
 Figures from the `signoff run signoff/ldo.toml` (SIGNOFF OPEN) and `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), signoff 1.6c, on the sources of commit 86b3bec, as in the [datasheet](doc/datasheet.md).
 
@@ -216,8 +225,12 @@ rejection. `make model-sweeps` runs it over load at each corner and writes doc/m
 (about 5 minutes on 3 cores, outside CI).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last recorded run, on a clean clone with an
-empty HOME, took 907 s on 8 cores.
+signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last run, on a clean clone of commit c507799
+with an empty HOME, took 4030 s on 8 cores, over the 30 minutes that CI aims at. The spec rows took
+1641 s and the planted faults 2339 s, because each fault reruns its row at every corner one
+simulation at a time, and the two circuit faults rerun the 100 us load-step deck at six points.
+That run failed only the faults check, on cm_on_gate (see the design notes, Drawn core with the
+assist); the fault's row was changed after it, and `.ci/run` was not run again in full.
 
 `signoff` is a required tool, installed on the machine and never part of this project. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
