@@ -175,7 +175,7 @@ and the layout fault.
 | Figure | Value | Run |
 |---|---|---|
 | area, extracted | 49,935 um2 | `signoff run signoff/ldo_core.toml -j 2 --out build/assist2/core` (SIGNOFF PASS) |
-| wiring capacitance, extracted | 2,484 fF | same run |
+| wiring capacitance, extracted | 2,409 fF | same run |
 | NCC gain at 1 MHz, extracted (schematic) | tt 2.10 (2.14), ss_cold 1.98 (2.03), ff_hot 2.17 (2.23) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
 | LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.40 um of 20 um | `make layout-rules` |
 | smallest wide-line spacing margin, drawn layout | Metal2, Metal3 and Metal4 0.16 um, Metal5 3.26 um, Metal1 2.84 um | `make layout-rules` |
