@@ -827,7 +827,8 @@ from ``signoff extract signoff/ldo_core.toml ldo_core`` and ``signoff run signof
   clean-clone run of commit c507799: a run that gives no figure does not count as a fault
   caught, so the faults check failed on cm_on_gate. The check was taken out again, and the fault
   is aimed at full_step_high, which it misses at every corner (1590 to 1970 mV against
-  1320 mV, from the first full run with the assist) while the design meets it (1288.8 mV).
+  1320 mV, from the first full run with the assist, and 1602.6 mV at tt, 1.62 V on a patched
+  copy of the final drawing) while the design meets it (1288.8 mV).
 
 Sequencer reset
 ---------------
