@@ -822,6 +822,9 @@ def limits_section(step, release, pending_items, edge, results):
             "whatever VOUT does, also with VIN absent."
             + (" The wake rows find VOUT within 2 % before that edge at every corner." * pg_late)
             + " PG qualified by VOUT is not built yet.")
+        text.append(
+            "- EN must rise only once VIN is within 1.62 to 1.98 V. The regulator has no VIN lock-out, so a wake "
+            "that runs while VIN is still rising leaves VOUT far above 1.2 V as VIN arrives, and PG does not show it.")
     covered = ("transient_assist", "pg_vout_qualified")
     rest = [[name, reason] for name, reason, _ in pending_items if name not in covered]
     if rest:

@@ -51,9 +51,9 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 | VSS | 0 V | ground and substrate |
 | VREF | 0.5 V | reference input |
 | VCORE | 1.08 to 1.32 V | supply of the sequencer and of the latch drivers |
-| EN | VCORE | enable, asynchronous |
+| EN | VCORE | enable, asynchronous. EN must rise only once VIN is within 1.62 to 1.98 V. The regulator has no VIN lock-out, so a wake that runs while VIN is still rising leaves VOUT far above 1.2 V as VIN arrives, and PG does not show it. |
 | CLK | VCORE | 8 MHz clock |
-| RST_N | VCORE | reset of the sequencer, which leaves the regulator as it is. It may be asserted and released asynchronously at any time. A release takes effect two CLK edges later, through the sequencer's own synchroniser, and only while CLK runs. |
+| RST_N | VCORE | reset of the sequencer, which leaves the regulator as it is. RST_N must be low while VCORE comes up, because the sequencer has no power-on reset of its own. After that it may be asserted and released asynchronously at any time. A release takes effect two CLK edges later, through the sequencer's own synchroniser, and only while CLK runs. |
 | PG | VCORE | power-good |
 
 ## Results

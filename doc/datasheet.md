@@ -46,9 +46,9 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 | VSS | 0 V | ground and substrate |
 | VREF | 0.5 V | reference input |
 | VCORE | 1.08 to 1.32 V | supply of the sequencer and of the latch drivers |
-| EN | VCORE | enable, asynchronous |
+| EN | VCORE | enable, asynchronous. EN must rise only once VIN is within 1.62 to 1.98 V. The regulator has no VIN lock-out, so a wake that runs while VIN is still rising leaves VOUT far above 1.2 V as VIN arrives, and PG does not show it. |
 | CLK | VCORE | 8 MHz clock |
-| RST_N | VCORE | reset of the sequencer; leaves the regulator as it is |
+| RST_N | VCORE | reset of the sequencer, which leaves the regulator as it is. RST_N must be low while VCORE comes up, because the sequencer has no power-on reset of its own. After that it may be asserted and released asynchronously at any time. A release takes effect two CLK edges later, through the sequencer's own synchroniser, and only while CLK runs. |
 | PG | VCORE | power-good |
 
 ## Operating conditions
@@ -220,6 +220,7 @@ Recorded attempts (doc/attempts):
 
 - On the full load range in 50 ns VOUT falls to 966 mV on the 0.5 to 5 mA step (ff_hot, 1.62 V) and rises to 1471 mV on the release (ff_hot, 1.62 V), outside the 1.2 V domain's window of 1.08 to 1.32 V. Steps of 0.5 to 1 mA are held by the undershoot rows above. A transient assist is not built yet.
 - PG is a timer. It rises at count 39 of CLK after EN (about 4.9 us at 8 MHz), whatever VOUT does, also with VIN absent. The wake rows find VOUT within 2 % before that edge at every corner. PG qualified by VOUT is not built yet.
+- EN must rise only once VIN is within 1.62 to 1.98 V. The regulator has no VIN lock-out, so a wake that runs while VIN is still rising leaves VOUT far above 1.2 V as VIN arrives, and PG does not show it.
 
 ## Layout
 
