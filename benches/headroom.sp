@@ -10,7 +10,7 @@ XEA vin vss vbp vbn en ncgb ncg vref vfb vramp n1 gate ldo_ea
 XNCC vin vss en enb ncg ncgb nccin ncout ldo_ncc
 XCM n1 vout cap_cmim w=56u l=56u
 XCN ncout gate cap_cmim w=8u l=8u
-XAS vin vss vbp vbn ncg ncgb vout n1 gate ldo_assist
+XAS vin vss vbp vbn en enb ncg ncgb vout n1 gate ldo_assist
 .ends
 
 * SUPPLIES AND REFERENCE

@@ -6,5 +6,5 @@
 XEA vin vss vbp vbn en ncgb ncg vref vfb vramp n1 gate ldo_ea
 XNCC vin vss en enb ncg ncgb nccin ncout ldo_ncc
 XCM n1 vout cap_cmim w={cm_side * 1u} l={cm_side * 1u}
-XAS vin vss vbp vbn ncg ncgb vout n1 gate ldo_assist
+XAS vin vss vbp vbn en enb ncg ncgb vout n1 gate ldo_assist
 .ends

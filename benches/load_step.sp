@@ -72,6 +72,15 @@ echo "step_vout_max_mv = $&step_vout_max_mv"
 echo "release_vout_min_mv = $&release_vout_min_mv"
 echo "release_vout_max_mv = $&release_vout_max_mv"
 
+* SETTLING AFTER THE FULL STEPS
+* From 0.5 to 5 us after each edge's start, past the first dip or peak.
+meas tran step_tail_low min v(vout) from=50.5u to=55u
+meas tran release_tail_high max v(vout) from=70.5u to=75u
+let step_tail_min_mv = step_tail_low * 1000
+let release_tail_max_mv = release_tail_high * 1000
+echo "step_tail_min_mv = $&step_tail_min_mv"
+echo "release_tail_max_mv = $&release_tail_max_mv"
+
 * GATE TRAVEL ON THE FULL STEPS
 * Time from the edge's start until the gate first reaches 90 % of its way from the settled level
 * before the edge to the settled level after it.

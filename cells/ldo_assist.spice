@@ -1,8 +1,8 @@
-.subckt ldo_assist vin vss vbp vbn ncg ncgb vout n1 gate
+.subckt ldo_assist vin vss vbp vbn en enb ncg ncgb vout n1 gate
 * Each side senses VOUT's slope as the current of a sense MIM into a common-gate device biased at
 * one unit. Only the part above the threshold source reaches the mirrors, so in regulation the
 * outputs carry no current and add no transconductance to the loop. The gate is kicked for the
-* fast part of a step and n1, where Cm holds the state, is pulled with it.
+* fast part of a step and n1, where Cm holds the state, is pulled with it through XCK.
 
 * FALL SENSE
 XCSF fs vout cap_cmim w=42u l=42u   $ 2.6 pF, 12 uA at the 4.5 mV/ns of a full step; top plate on the sense node, bottom plate on VOUT
@@ -18,7 +18,7 @@ XMFD fd fd vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMFM fg fd vin vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:4, the gain ahead of the output diode keeps fg fast
 XMFN fg fg vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFB fg vbn vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ about 0.13 uA, ends the diode's slow tail after an event
-XMFO n1 fg vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:8 into n1; twice this pulls n1 past its heavy-load level, and VOUT overshoots to 1.27 V after the step
+XMFO k fg vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:8 into n1 through XCK; twice this pulls n1 past its heavy-load level, and VOUT overshoots to 1.27 V after the step
 XMFG gate fg vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:8 into the gate, which the replica turns into 240 times as much pass current
 XMFX fg ncgb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ off until en_ncg
 
@@ -33,8 +33,23 @@ XMRD rd rd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMRM rg rd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:4
 XMRP rg rg vin vin sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRB rg vbp vin vin sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as XMFB
-XMRO n1 rg vin vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:4 into n1; more lifts n1 past its light-load level and the fall side answers
+XMRO k rg vin vin sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u   $ 1:4 into n1 through XCK; more lifts n1 past its light-load level and the fall side answers
 XMRG gate rg vin vin sg13_hv_pmos w=16u l=0.45u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u   $ 1:8 into the gate, whose replica pull-up fades as the gate rises
 XMRX rg ncg vin vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ off until en_ncg
+
+* N1 COUPLING
+* The two sides' charges never balance exactly, and stage 1 can return only about 0.1 uA of
+* average current into n1 within the output error. The outputs therefore drive k, and k reaches
+* n1 only through XCK, so that a train of load edges leaves no net charge on n1. From en_ncg on,
+* XMKN and XMKP return k to the gate's level over microseconds, and whatever the sides leave over
+* flows into the gate, where the loop takes it out.
+* In power-down XMKHN and XMKHP hold k at the gate, which sits at VIN with n1. Through the wake k
+* floats and rides on n1, because any current between k and the gate would reach n1 through XCK
+* and lift VOUT at the end of the soft start.
+XCK n1 k cap_cmim w=41u l=41u   $ 2.5 pF, the 1.2 pC that n1 moves on a full step within 0.5 V of k; top plate on n1, bottom plate on k
+XMKN k ncg gate vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ a transmission gate with XMKP, so that one of them conducts wherever the gate sits
+XMKP k ncgb gate vin sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.1 uA or more with k 0.3 V from the gate, microseconds with XCK
+XMKHN k enb gate vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKHP k en gate vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends

@@ -7,6 +7,6 @@ XCM n1 vout cap_cmim w=56u l=56u   $ Cm, 4.7 pF; more barely lowers Q and slows 
 XCN ncout gate cap_cmim w=8u l=8u   $ CN, 0.1 pF, more raises Q through the NCC lag; top plate on the NCC output, bottom plate on the gate
 
 * TRANSIENT ASSIST
-XAS vin vss vbp vbn ncg ncgb vout n1 gate ldo_assist
+XAS vin vss vbp vbn en enb ncg ncgb vout n1 gate ldo_assist
 
 .ends

@@ -830,6 +830,67 @@ from ``signoff extract signoff/ldo_core.toml ldo_core`` and ``signoff run signof
   1320 mV, from the first full run with the assist, and 1602.6 mV at tt, 1.62 V on a patched
   copy of the final drawing) while the design meets it (1288.8 mV).
 
+Load trains
+-----------
+
+The row load_train_mean holds the mean of VOUT over the last 10 us of a 30 us train, 0.5 mA to
+1 or 5 mA and back with 50 ns edges at 0.5, 1 and 2 MHz, within 1176 to 1224 mV. Figures are
+from ``signoff sim signoff/ldo.toml BENCH`` on the extracted core, or from trial decks where
+marked.
+
+- **Ratchet.** On the drawing before this change (commit d17e133) 29 of 36 points missed, from
+  1127.5 mV (tt, 1.98 V, 0.5 to 1 mA at 2 MHz) to 1926.1 mV (ff_hot, 1.98 V, 0.5 to 5 mA at
+  2 MHz). The mean of VOUT settles where the average current into n1 is zero, and stage 1 gives
+  only about 0.15 uA of it for 24 mV at VOUT. The assist's n1 outputs put 1 to 2 pC into n1 on
+  every edge past their threshold, the pull-down at 1:8 and the pull-up at 1:4, and the rise side
+  stops firing on the releases of a 0.5 to 1 mA train, so every period left a net pull-down on n1.
+  No matching of the two sides holds that below 0.15 uA.
+- **Fix.** The n1 outputs drive k, which reaches n1 only through XCK (2.5 pF), so that a periodic
+  train leaves no net charge on n1. After en_ncg a transmission gate (XMKN, XMKP) returns k to
+  the gate's level, where the loop takes out what the sides leave over. The drawing adds XCK
+  beside Cm and the four small devices at the ends of the assist's rows, with k as a quiet net
+  on its own trunk.
+- **Trials on the earlier extraction.** Before drawing it, we moved the output drains of the
+  extracted netlist by hand and added ideal elements for k's return (trial decks, tt, 1.62 V,
+  1 MHz; not designs):
+
+  ===========================================  =========  =========  ================
+  k returned to                                0.5-1 mA   0.5-5 mA   full step, high
+  ===========================================  =========  =========  ================
+  no n1 outputs at all                         1200.1 mV  1201.0 mV  (train low 1038)
+  0.8 V through 10 MOhm                        1202.0 mV  1200.5 mV  1282.7 mV
+  VOUT through 1 MOhm                          1200.1 mV  1200.6 mV  1321.3 mV
+  VOUT through a 0.3/5 um PMOS                 1174.7 mV  1200.5 mV  1326.5 mV
+  the gate through 1 MOhm                      1200.1 mV  1200.5 mV  1288.4 mV
+  the gate through 3 MOhm                      1191.5 mV  1200.5 mV  1286.7 mV
+  the gate through a 0.3/10 um NMOS            1200.0 mV  1200.6 mV  1288.5 mV
+  ===========================================  =========  =========  ================
+
+  Without n1 outputs the full step leaves the window. Returned to VOUT, k has only about 0.4 V
+  of travel for the pull-up at 1.62 V, and the release leaves the window. A return slower than
+  about 1 MOhm leaves k wandering for tens of microseconds. The NMOS alone conducts about 1 nA
+  with k above a gate at 0.87 V (body effect, 1.62 V), so XMKP joins it.
+- **Wake.** With the transmission gate on from power-up, k lagged the gate through the soft
+  start, and XCK passed the difference into n1: wake_overshoot_light read 27.3 mV at ff_hot,
+  0.5 mA (row 24 mV, 20.4 mV before the change). A switch that tied k to the gate until en_ncg
+  put XCK across stage 2 in the held loop, and VOUT rang at the end of the soft start (24.1 mV).
+  Longer switches and k tied to n1 gave 23.2 to 28.7 mV in trial decks, and with XCK taken out
+  of the extraction the figure returned to 20.4 mV. k now floats through the wake and rides on
+  n1, held at the gate only while EN is low. In ``signoff sim signoff/ldo.toml wake loop`` on the
+  final drawing: wake_overshoot_light 20.1 mV, wake_time 3.34 us, pg_after_regulation 0.39 us
+  at worst (ff_hot, 5 mA), phase_margin 56.5 deg and phase_margin_held 35.5 deg at worst.
+- **Trains and steps on the drawn fix** (transmission gate on from power-up, before the wake
+  change, which leaves the enabled circuit as it is): load_train_mean 1200.0 to 1201.7 mV at all
+  36 points; full step 1095.9 to 1289.4 mV, the gate at 90 % within 49.3 to 53.6 ns, the 0.5 to
+  1 mA undershoot 45.5 to 47.7 mV.
+- **Settling after a full step.** The charge that the assist lends n1 returns as k relaxes, and
+  stage 1 must supply it again. In a trial deck at ff_hot, 1.98 V VOUT stayed down to 1158.9 mV
+  between 0.5 and 5 us after the full step (1193.1 mV before the change), and averaged 1222.9 mV
+  over 1 to 5 us after its release (1202.2 mV). The load-step bench prints both as
+  step_tail_min_mv and release_tail_max_mv. The train row's window starts 20 us into the train,
+  and the bench prints the mean of the first 4 us too (train_vout_mean_start_mv), while k moves
+  to its periodic level.
+
 Sequencer reset
 ---------------
 

@@ -524,3 +524,66 @@ say so. The status of the other rows comes from the full ``signoff run`` named i
      - A VIN under-voltage lock-out holds the soft start and the gate until VIN is valid, and
        ldo_seq counts its wake only once it reads that back; PG from the window comparator.
      - Later work (the window power-good), not built; listed in signoff/pending.
+
+Review of the load-train repair
+-------------------------------
+
+The ratchet under load trains (DR32, from the review of the assist's landing) was mended by
+coupling the assist's n1 outputs through a capacitor. A reviewer who had no part in it then read
+only the specification and the changed plan, worked cases by hand and ran trial decks of its own
+on the kit with n1 held by a source (L1 to L4). The status column names the runs on the drawn
+fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and status
+   * - DR32
+     - Load trains inside 0.5 to 5 mA ratchet VOUT up to 1926 mV, because the assist's n1 outputs
+       leave net charge on n1 at every edge.
+     - high
+     - The n1 outputs drive k, coupled to n1 through XCK.
+     - load_train_mean. Met.
+   * - L1
+     - With k returned to the gate from power-up, k lags the gate through the soft start and
+       XCK passes the difference into n1 (by hand 32 to 83 mV high at 5 us, ss_cold, 5 mA).
+     - high
+     - k floats through the wake and rides on n1, held at the gate only while EN is low.
+     - wake and loop benches on the final drawing: wake_time 3.34 us, wake_overshoot_light
+       20.1 mV (27.3 mV with the early version), pg_after_regulation 0.39 us,
+       phase_margin_held 35.5 deg. Met.
+   * - L2
+     - The charge lent to n1 returns as k relaxes. By hand, a second droop of 60 to 90 mV about
+       1 us after a 0.5 to 1 mA edge, and VOUT held high after releases.
+     - high
+     - None in this step. Only the full steps show it: a trial deck at ff_hot, 1.98 V gave
+       1158.9 mV between 0.5 and 5 us after the full step (1193.1 mV before) and about
+       +23 mV for 4 us after its release, inside 1.08 to 1.32 V. A level-driven pull of n1
+       would buy the settling back.
+     - load_step prints step_tail_min_mv and release_tail_max_mv. The 0.5 to 1 mA undershoot
+       rows stay met (45.5 to 47.7 mV), since the first dip remains the lowest point.
+   * - L3
+     - The row averages 20 to 30 us into the train, while k takes a few microseconds to reach
+       its periodic level (by hand 25 to 50 mV off over the first five periods at 1 MHz).
+     - medium
+     - None. The row stays as specified, and the start is printed.
+     - load_train prints train_vout_mean_start_mv, the mean over the first 4 us.
+   * - L4
+     - The transmission gate's conduction varies from 13 nA to 1.3 uA at 0.3 V over corners,
+       weakest with the gate near 0.8 V at ss_cold, 1.62 V.
+     - low
+     - None needed for the rows. The PMOS's body is VIN.
+     - load_train_mean at ss_cold, 1.62 V, both loads, all rates (met); phase_margin 56.5 deg.
+
+Cases that the reviewer worked and that did not fail:
+
+- the plan's charge arithmetic
+- the net current into n1 over 20 to 30 us of a train, under 0.2 nA in 15 trial cases
+- k's range in trains, 6 mV to 1.39 V
+- the DC output error and the quiescent current, since no DC path is added
+- the transmission gate's noise, about 14 uVrms by hand

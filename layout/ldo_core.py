@@ -51,7 +51,7 @@ RING_MARGIN = 3.5      # drawn core to the tie ring
 # High-impedance nets, the assist's sense nodes among them, and the nets that switch at the end of
 # the boost or carry references. No track or trunk of the one kind lies next to one of the other:
 # a vss shield goes between.
-QUIET = {"n1", "xea_d1", "vfb", "xncc_ni", "xas_fs", "xas_rs"}
+QUIET = {"n1", "xea_d1", "vfb", "xncc_ni", "xas_fs", "xas_rs", "xas_k"}
 NOISY = {"ncg", "ncgb", "xea_pb", "xea_vcnb", "en", "enb", "vref", "vramp"}
 SUPPLIES = {"vin", "vss"}
 
@@ -91,8 +91,8 @@ class Row:
 # FLOOR PLAN
 # Two columns with the Metal3 spine between them. Each column's MIM capacitors sit right above its
 # rows, so the NCC amplifier row meets CC and CN. The right column starts with the two input
-# pairs, so that vfb, vref and vramp run short from the lower edge, and ends with the rows on n1,
-# the assist's last, under Cm. Its rows start at the spine.
+# pairs, so that vfb, vref and vramp run short from the lower edge, and ends with the rows on n1
+# and the assist's two rows on k, under Cm and XCK. Its rows start at the spine.
 BOOST_SINKS = {"L": "XMSLB", "R": "XMSRB"}
 NCC_TAIL = {"T": "XMTL", "N": "XMN2", "M": "XMN1"}
 NCC_TRIODES = {"R": "XMR1", "S": "XMR2", "T": "XMR3", "L": "XML1", "M": "XML2", "N": "XML3"}
@@ -140,10 +140,10 @@ RIGHT_ROWS = [
         "vin ncgb ncg en xea_pb vss gate xea_d1 n1",
         "n1 vss xea_d1 vss xea_d2 gate vin xea_tb xea_ts xea_vcn xea_pcs vss xea_pb xea_vcnb",
         {"A": "XMMD", "B": "XMMO"}, jumpers={"n1": 2}),
-    Row("xas", "assist_nmos", None, "XMFB XMFX D O G XMFN G O D XMRM XMRD XMRT XMFQ XMFC",
-        "vss ncgb vss xas_rd vbn xas_fg", "n1 vss gate xas_fg xas_rg xas_rd xas_fd vss xas_fs", ASSIST_FALL),
-    Row("xas", "assist_pmos", "vin", "XMRB XMRX D G O G XMRP G O G D M XMFD M XMFT XMRC XMRQ",
-        "vin ncg vss vbp xas_fd xas_rg", "n1 vss gate xas_fg vin xas_rg xas_fd xas_rd vss xas_rs", ASSIST_RISE),
+    Row("xas", "assist_nmos", None, "XMFB XMFX D O G XMFN G O D XMRM XMRD XMRT XMFQ XMFC XMKN XMKHN",
+        "enb ncg vss ncgb vss xas_rd vbn xas_fg", "xas_k vss gate xas_fg xas_rg xas_rd xas_fd vss xas_fs", ASSIST_FALL),
+    Row("xas", "assist_pmos", "vin", "XMRB XMRX D G O G XMRP G O G D M XMFD M XMFT XMRC XMRQ XMKP XMKHP",
+        "vin en ncgb ncg vss vbp xas_fd xas_rg", "xas_k vss gate xas_fg vin xas_rg xas_fd xas_rd vss xas_rs", ASSIST_RISE),
 ]
 
 # RISERS
@@ -164,8 +164,8 @@ RISERS = [
 # cross few other trunks.
 SPINE = ("vss xncc_ni xncc_vcm xncc_kg xncc_p1 xncc_n2 xncc_tail xncc_kick xncc_ps ncout nccin enb en ncgb ncg "
          "vbn vbp vin xea_vsb xea_vs xea_flb xea_frb xea_fl xea_fr xea_bs xea_bx xea_pcs xea_tb xea_ts xea_vcn "
-         "xea_d2 gate vout xea_vcnb xea_pb vref vramp vss vfb xea_d1 vss n1 vss "
-         "xas_fs xas_rs vss").split()
+         "xea_d2 gate vout xea_vcnb xea_pb vref vramp vss vfb xea_d1 vss xas_fs xas_rs vss "
+         "n1 xas_k vss").split()
 
 # Ports pinned on the upper edge, toward the pass device; the others leave at the lower edge, toward
 # the bias, the divider and the enable latches.
@@ -175,11 +175,11 @@ TOP_PINS = {"vout", "gate", "nccin"}
 # tracks are listed bottom up. A tier stands on its column's rows and on the shield frames of the
 # tiers under it; its capacitors stand left to right from the column's left edge, and a higher tier
 # of the left column may reach over the spine. The schematic's first terminal is the top plate; the
-# bottom plates (CC on nccin, CN on the gate, Cm and the sense capacitors on VOUT) face the
+# bottom plates (CC on nccin, CN on the gate, Cm and the sense capacitors on VOUT, XCK on k) face the
 # low-impedance sides.
 MIM_TIERS = [
     ("left", ["xncc/XCC", "XCN"], "vss gate nccin ncout xncc_ni"),
-    ("right", ["XCM"], "vss vout n1"),
+    ("right", ["XCM", "xas/XCK"], "vss vout n1 xas_k"),
     ("left", ["xas/XCSF", "xas/XCSR"], "vss vout xas_fs xas_rs"),
 ]
 MIM_GAP = 8.0          # between the plates of one tier, room for the shield frames

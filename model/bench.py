@@ -253,7 +253,7 @@ def block_deck(header, netlist, vdd, op, mims, capacitors):
         "* BLOCKS",
         "XEA vin 0 vbp vbn vin 0 vin vref vfb vramp n1 gate ldo_ea",
         "XNCC vin 0 vin 0 vin 0 gate ncout ldo_ncc",
-        "XAS vin 0 vbp vbn vin 0 vout n1 gate ldo_assist",
+        "XAS vin 0 vbp vbn vin 0 vin 0 vout n1 gate ldo_assist",
         "XPASS vin gate vout vin ldo_pass",
         "XCW1 vfb 0 cparasitic c=6.4f",
         "",

@@ -355,7 +355,7 @@ def test_block_deck_holds_the_assist_with_its_wiring():
     wiring, mims = bench.core_capacitors((CASES / "core_extracted.spice").read_text())
     _, capacitors = bench.split_wiring(wiring)
     deck = bench.block_deck("header.spice", "cells.spice", 1.8, op, bench.compensation(mims), capacitors)
-    assert "XAS vin 0 vbp vbn vin 0 vout n1 gate ldo_assist" in deck.splitlines()
+    assert "XAS vin 0 vbp vbn vin 0 vin 0 vout n1 gate ldo_assist" in deck.splitlines()
     assert any(line.startswith("CW") and line.split()[1:3] == ["xas.fg", "n1"] for line in deck.splitlines())
 
 

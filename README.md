@@ -7,7 +7,8 @@ Negative capacitance generation (NCG) at the pass gate cancels part of the gate 
 the Miller capacitor can be cut back for the same phase margin. A transient assist, class B with
 a dead band, senses VOUT's slope through two small capacitors and pulls n1 and the pass gate on
 fast load edges, so that a full 0.5 to 5 mA step in 50 ns and its release stay inside the 1.2 V
-domain's window of 1.08 to 1.32 V.
+domain's window of 1.08 to 1.32 V. It reaches n1 through a capacitor, so that a load switching
+back and forth leaves no net charge there and the mean output holds its 2 %.
 
 Every analog block is hand-written SPICE on sg13_hv devices, rppd resistors and MIM capacitors,
 with junction areas. ldo_core (the error amplifier, the negative-capacitance amplifier, the
@@ -145,13 +146,15 @@ that the floor plan lists.
 
 - The right column holds, from the bottom, the input pair with the soft-start input, the boost
   pair, the tails, the bias units, the large-error pull-down, the cascodes and stage 2, the
-  mirror with the n1 preset, and the assist's NMOS and PMOS rows, under Cm. The pairs stand low,
-  so that vfb, vref and vramp run short from the lower edge, and the rows on n1 stand high.
+  mirror with the n1 preset, and the assist's NMOS and PMOS rows, under Cm and XCK. The pairs
+  stand low, so that vfb, vref and vramp run short from the lower edge, and the rows on n1 stand
+  high.
 - The left column holds the four rows of boost sinks, the sinks and the NCC, whose pair sits at
   the top under CC and CN. The assist's two sense capacitors stand in a second tier above CC and
-  CN and reach over the spine.
-- A vss track or trunk stands between the high-impedance nets (n1, d1, vfb, the NCC input and
-  the assist's two sense nodes) and the nets that switch at the end of the boost or carry
+  CN and reach over the spine. XCK, which couples the assist's outputs (k) to n1, stands beside
+  Cm with its top plate on n1.
+- A vss track or trunk stands between the high-impedance nets (n1, d1, vfb, the NCC input, the
+  assist's two sense nodes and k) and the nets that switch at the end of the boost or carry
   references (ncg, ncgb, pb, vcnb, en, enb, vref, vramp). The script refuses an order that puts
   one next to the other.
 - The input pair, the boost pair, the NCC pair, the NCC tail mirror, the sinks and the boost
