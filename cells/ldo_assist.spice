@@ -41,14 +41,15 @@ XMRX rg ncg vin vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * The two sides' charges never balance exactly, and stage 1 can return only about 0.1 uA of
 * average current into n1 within the output error. The outputs therefore drive k, and k reaches
 * n1 only through XCK, so that a train of load edges leaves no net charge on n1. From en_ncg on,
-* XMKN and XMKP return k to the gate's level over microseconds, and whatever the sides leave over
-* flows into the gate, where the loop takes it out.
+* XMKN and XMKP return k to the gate's level, over microseconds at most corners and tens of
+* microseconds at the weakest, and whatever the sides leave over flows into the gate, where the
+* loop takes it out.
 * In power-down XMKHN and XMKHP hold k at the gate, which sits at VIN with n1. Through the wake k
 * floats and rides on n1, because any current between k and the gate would reach n1 through XCK
 * and lift VOUT at the end of the soft start.
 XCK n1 k cap_cmim w=41u l=41u   $ 2.5 pF, the 1.2 pC that n1 moves on a full step within 0.5 V of k; top plate on n1, bottom plate on k
 XMKN k ncg gate vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ a transmission gate with XMKP, so that one of them conducts wherever the gate sits
-XMKP k ncgb gate vin sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.1 uA or more with k 0.3 V from the gate, microseconds with XCK
+XMKP k ncgb gate vin sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 13 nA to 1.3 uA with k 0.3 V from the gate, over corners and VIN
 XMKHN k enb gate vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKHP k en gate vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

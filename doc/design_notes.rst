@@ -883,13 +883,36 @@ marked.
   change, which leaves the enabled circuit as it is): load_train_mean 1200.0 to 1201.7 mV at all
   36 points; full step 1095.9 to 1289.4 mV, the gate at 90 % within 49.3 to 53.6 ns, the 0.5 to
   1 mA undershoot 45.5 to 47.7 mV.
-- **Settling after a full step.** The charge that the assist lends n1 returns as k relaxes, and
-  stage 1 must supply it again. In a trial deck at ff_hot, 1.98 V VOUT stayed down to 1158.9 mV
-  between 0.5 and 5 us after the full step (1193.1 mV before the change), and averaged 1222.9 mV
-  over 1 to 5 us after its release (1202.2 mV). The load-step bench prints both as
-  step_tail_min_mv and release_tail_max_mv. The train row's window starts 20 us into the train,
-  and the bench prints the mean of the first 4 us too (train_vout_mean_start_mv), while k moves
-  to its periodic level.
+- **Final figures** (full ``signoff run signoff/ldo.toml`` of commit 33cd793 in a clean clone,
+  extracted core): load_train_mean 1200.0 to 1201.8 mV at all 36 points, full step 1095.7 to
+  1289.5 mV, the 0.5 to 1 mA undershoot 45.6 to 47.7 mV, phase_margin 56.5 deg,
+  phase_margin_held 35.5 deg, wake_time 3.34 us, wake_overshoot_light 20.1 mV, output_error
+  -0.76 % at 3 sigma, noise 125.3 uVrms, ground current 22.4 uA.
+- **The comparison design at small Cm.** The first full run of the fix gave no ncg_ugf_ratio:
+  ncg_gain's search read a phase margin of 383.8 deg at the bracket's low end (Cm 0.87 pF).
+  Below the corner that XCK makes with the transmission gate's megohms (some tens of kilohertz)
+  XCK stands across stage 2, which is non-inverting, and with so small a Cm the comparison core
+  has a right-half-plane pole: the loop's phase rises from 1.4 deg at 1 Hz to
+  201 deg at the crossing. The bracket now starts at 2.0 pF (36 um), where the core is stable
+  with 47.2 deg, and the search matches at 4.13 pF for a ratio of 0.935 (``signoff sim
+  signoff/ldo.toml ncg_gain --corner tt``; 0.947 before the change).
+- **Low-frequency phase.** The same bridging deepens the loop's phase dip below the crossing. In
+  the full run the phase comes within 2.8 deg of -180 at 47 kHz with 44 dB of loop gain (ff_hot,
+  0.5 mA, 1.98 V), against 14.9 deg at 33 kHz at worst in a tt run of the design before the
+  change (``signoff sim signoff/ldo.toml loop --corner tt`` on commit d17e133). The loop is
+  stable with its crossing's margin, but a large signal that compresses the gain by 44 dB there
+  would leave it without margin. A return of k to a node that is quiet at those frequencies
+  (VOUT through about 1 MOhm gave 1298.9 mV on the release with a 3.5 pF XCK in a trial deck,
+  the transmission gate to VOUT 1324.7 mV) would remove the bridging.
+- **Settling after a full step, not mended.** The charge that the assist lends n1 returns as k
+  relaxes, and stage 1 must supply it again. In a trial deck at ff_hot, 1.98 V VOUT stayed down
+  to 1158.9 mV between 0.5 and 5 us after the full step (1193.1 mV before the change). In the
+  final run the load-step bench reads 1135.0 to 1154.2 mV there (step_tail_min_mv) and 1228.3 to
+  1264.7 mV after the release (release_tail_max_mv), and retention_through_core_reset, whose
+  window opens 3 us after a full step, 1184.9 mV against 1176 mV. The train row's window starts
+  20 us into the train, and the mean of its first 4 us, while k moves to its periodic level,
+  reads 1171.7 to 1239.3 mV (train_vout_mean_start_mv). A level-driven pull of n1 is where the
+  settling would come back.
 
 Sequencer reset
 ---------------

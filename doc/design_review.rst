@@ -531,8 +531,9 @@ Review of the load-train repair
 The ratchet under load trains (DR32, from the review of the assist's landing) was mended by
 coupling the assist's n1 outputs through a capacitor. A reviewer who had no part in it then read
 only the specification and the changed plan, worked cases by hand and ran trial decks of its own
-on the kit with n1 held by a source (L1 to L4). The status column names the runs on the drawn
-fix.
+on the kit with n1 held by a source (L1 to L4). The status column comes from the full
+``signoff run signoff/ldo.toml`` of commit 33cd793 in a clean clone (extracted core) unless it
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -554,31 +555,44 @@ fix.
        XCK passes the difference into n1 (by hand 32 to 83 mV high at 5 us, ss_cold, 5 mA).
      - high
      - k floats through the wake and rides on n1, held at the gate only while EN is low.
-     - wake and loop benches on the final drawing: wake_time 3.34 us, wake_overshoot_light
-       20.1 mV (27.3 mV with the early version), pg_after_regulation 0.39 us,
+     - wake_time 3.34 us, wake_overshoot_light 20.1 mV (27.3 mV with k returned from
+       power-up, ``signoff sim`` of that drawing), pg_after_regulation 0.39 us,
        phase_margin_held 35.5 deg. Met.
    * - L2
      - The charge lent to n1 returns as k relaxes. By hand, a second droop of 60 to 90 mV about
        1 us after a 0.5 to 1 mA edge, and VOUT held high after releases.
      - high
-     - None in this step. Only the full steps show it: a trial deck at ff_hot, 1.98 V gave
-       1158.9 mV between 0.5 and 5 us after the full step (1193.1 mV before) and about
-       +23 mV for 4 us after its release, inside 1.08 to 1.32 V. A level-driven pull of n1
-       would buy the settling back.
-     - load_step prints step_tail_min_mv and release_tail_max_mv. The 0.5 to 1 mA undershoot
-       rows stay met (45.5 to 47.7 mV), since the first dip remains the lowest point.
+     - None in this step. The full steps show it, inside 1.08 to 1.32 V. A level-driven pull
+       of n1 would buy the settling back.
+     - load_step prints VOUT from 0.5 to 5 us after the full step, 1135.0 to 1154.2 mV
+       (1193.1 mV at ff_hot, 1.98 V before the change, trial deck), and after its release,
+       1228.3 to 1264.7 mV. retention_through_core_reset, whose window starts 3 us after a
+       full step, reads 1184.9 mV (at least 1176). The 0.5 to 1 mA undershoot rows stay met
+       (45.6 to 47.7 mV), since the first dip remains the lowest point. Open.
    * - L3
      - The row averages 20 to 30 us into the train, while k takes a few microseconds to reach
        its periodic level (by hand 25 to 50 mV off over the first five periods at 1 MHz).
      - medium
      - None. The row stays as specified, and the start is printed.
-     - load_train prints train_vout_mean_start_mv, the mean over the first 4 us.
+     - load_train prints the mean over the first 4 us: 1171.7 to 1239.3 mV, outside 2 % at
+       the fastest trains. Open.
    * - L4
      - The transmission gate's conduction varies from 13 nA to 1.3 uA at 0.3 V over corners,
        weakest with the gate near 0.8 V at ss_cold, 1.62 V.
      - low
      - None needed for the rows. The PMOS's body is VIN.
-     - load_train_mean at ss_cold, 1.62 V, both loads, all rates (met); phase_margin 56.5 deg.
+     - load_train_mean 1200.0 to 1201.8 mV at all 36 points, phase_margin 56.5 deg,
+       ncc_gain_margin 18.3 dB, model_ugf_error 4.0 %. Met.
+   * - L5
+     - Found in the full run, not by the reviewer. Below the corner of XCK and the transmission
+       gate, XCK stands across the non-inverting stage 2: the loop's phase comes within 2.8 deg
+       of -180 at 47 kHz with 44 dB of gain (ff_hot, 0.5 mA, 1.98 V), and the comparison core of
+       ncg_gain has a right-half-plane pole with Cm under about 1 pF.
+     - medium
+     - None in this step beyond ncg_gain's bracket, which starts at 2.0 pF. Returning k to a node
+       quiet at those frequencies would remove it.
+     - phase_margin 56.5 deg at the crossing (met); ncg_ugf_ratio measured again (0.935 at tt,
+       out of reach as before). Open.
 
 Cases that the reviewer worked and that did not fail:
 

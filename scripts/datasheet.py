@@ -348,6 +348,8 @@ SETTINGS = {
     "vdd": lambda value: f"{value} V",
     "temp": lambda value: f"{value} C",
     "ncg": lambda value: "NCC input held" if value == "0" else "NCC input released",
+    "iheavy": lambda value: f"0.5 to {float(value) * 1000:g} mA",
+    "period": lambda value: f"{1e-6 / float(value):g} MHz",
 }
 
 
@@ -366,7 +368,7 @@ def place(where):
 
 def folder_place(name):
     """A run folder's name ('tt_iload_0.0005_vdd_1.62') as a place ('tt, 0.5 mA, 1.62 V')."""
-    return place(re.sub(r"_(iload|vdd|temp|ncg)_", r" \1=", re.sub(r"_sample_(\d+)", r" sample \1", name)))
+    return place(re.sub(r"_(iload|vdd|temp|ncg|iheavy|period)_", r" \1=", re.sub(r"_sample_(\d+)", r" sample \1", name)))
 
 
 def limit_text(row_limit, unit):
@@ -725,6 +727,9 @@ def printed_figures(spec):
     highest_held = printed_extreme(spec / "loop", "q", max, held)
     step = printed_extreme(spec / "load_step", "step_vout_min_mv", min)
     release = printed_extreme(spec / "load_step", "release_vout_max_mv", max)
+    step_tail = printed_extreme(spec / "load_step", "step_tail_min_mv", min)
+    release_tail = printed_extreme(spec / "load_step", "release_tail_max_mv", max)
+    start = [printed_extreme(spec / "load_train", "train_vout_mean_start_mv", pick) for pick in (min, max)]
     lines = [
         ["Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71)", f"{flat[0][0]:.2f} to {flat[1][0]:.2f}",
          "tt, 0.5 mA, both VIN", "loop"],
@@ -733,6 +738,13 @@ def printed_figures(spec):
         ["lowest VOUT on the 0.5 to 5 mA step in 50 ns", f"{step[0]:.0f} mV", folder_place(step[1]), "load_step"],
         ["highest VOUT on the release, 5 to 0.5 mA in 50 ns", f"{release[0]:.0f} mV", folder_place(release[1]),
          "load_step"],
+        ["lowest VOUT from 0.5 to 5 us after the 0.5 to 5 mA step", f"{step_tail[0]:.0f} mV",
+         folder_place(step_tail[1]), "load_step"],
+        ["highest VOUT from 0.5 to 5 us after the release", f"{release_tail[0]:.0f} mV",
+         folder_place(release_tail[1]), "load_step"],
+        ["mean VOUT over the first 4 us of a load train (the row holds its last 10 us)",
+         f"{start[0][0]:.0f} to {start[1][0]:.0f} mV", f"{folder_place(start[0][1])}; {folder_place(start[1][1])}",
+         "load_train"],
     ]
     for line in lines:
         line.append(bench_netlist(spec / line[3]))

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LOOP_DECK = ROOT / "benches/loop.sp"
 NCG_CORE = ROOT / "cells/ldo_core.spice"
 REFERENCE_CORE = ROOT / "benches/ldo_core_nocn.spice"
-CM_SIDE_UM = (24.0, 120.0)  # search bracket of the comparison Cm, 0.87 to 21.6 pF
+CM_SIDE_UM = (36.0, 120.0)  # search bracket of the comparison Cm, 2.0 to 21.6 pF
 
 # KIT'S TYPICAL MIM
 MIM_AREA_F_PER_UM2 = 1.5e-15

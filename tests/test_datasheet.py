@@ -191,6 +191,8 @@ def test_place_names_the_conditions():
     assert place("ff_hot iload=0.005 ncg=0") == "ff_hot, 5 mA, NCC input held"
     assert place("ss_cold iload=0.005 temp=85 vdd=1.62, 3sigma of 20 samples") == \
         "ss_cold, 5 mA, 85 C, 1.62 V, 3sigma of 20 samples"
+    assert place("ss_cold iheavy=0.005 period=5e-07 vdd=1.98") == "ss_cold, 0.5 to 5 mA, 2 MHz, 1.98 V"
+    assert place("tt iheavy=0.001 period=2e-06 vdd=1.62") == "tt, 0.5 to 1 mA, 0.5 MHz, 1.62 V"
 
 
 def test_numbers_keep_three_figures():
