@@ -883,7 +883,7 @@ marked.
   change, which leaves the enabled circuit as it is): load_train_mean 1200.0 to 1201.7 mV at all
   36 points; full step 1095.9 to 1289.4 mV, the gate at 90 % within 49.3 to 53.6 ns, the 0.5 to
   1 mA undershoot 45.5 to 47.7 mV.
-- **Final figures** (full ``signoff run signoff/ldo.toml`` of commit 33cd793 in a clean clone,
+- **Final figures** (full ``signoff run signoff/ldo.toml`` of commit 6f45c75 in a clean clone,
   extracted core): load_train_mean 1200.0 to 1201.8 mV at all 36 points, full step 1095.7 to
   1289.5 mV, the 0.5 to 1 mA undershoot 45.6 to 47.7 mV, phase_margin 56.5 deg,
   phase_margin_held 35.5 deg, wake_time 3.34 us, wake_overshoot_light 20.1 mV, output_error
@@ -911,8 +911,20 @@ marked.
   1264.7 mV after the release (release_tail_max_mv), and retention_through_core_reset, whose
   window opens 3 us after a full step, 1184.9 mV against 1176 mV. The train row's window starts
   20 us into the train, and the mean of its first 4 us, while k moves to its periodic level,
-  reads 1171.7 to 1239.3 mV (train_vout_mean_start_mv). A level-driven pull of n1 is where the
-  settling would come back.
+  reads 1171.7 to 1239.3 mV (train_vout_mean_start_mv). A weaker transmission gate trades the
+  one for the other (trial decks on the earlier extraction, ss_cold, 1.62 V for the step, tt,
+  1.62 V, 0.5 to 1 mA at 1 MHz for the train):
+
+  ==========================  ================  ===================  ==============
+  NMOS and PMOS lengths       after the step    after the release    train's mean
+  ==========================  ================  ===================  ==============
+  10 and 4 um (the design)    1126.6 mV         1237.8 mV            1200.0 mV
+  20 and 8 um                 1151.1 mV         1242.9 mV            1203.0 mV
+  30 and 12 um                1160.8 mV         1247.2 mV            1189.7 mV
+  ==========================  ================  ===================  ==============
+
+  The release does not improve and the train's mean starts to wander, so the lengths stay. A
+  level-driven pull of n1 is where the settling would come back.
 
 Sequencer reset
 ---------------

@@ -532,7 +532,7 @@ The ratchet under load trains (DR32, from the review of the assist's landing) wa
 coupling the assist's n1 outputs through a capacitor. A reviewer who had no part in it then read
 only the specification and the changed plan, worked cases by hand and ran trial decks of its own
 on the kit with n1 held by a source (L1 to L4). The status column comes from the full
-``signoff run signoff/ldo.toml`` of commit 33cd793 in a clean clone (extracted core) unless it
+``signoff run signoff/ldo.toml`` of commit 6f45c75 in a clean clone (extracted core) unless it
 names another run.
 
 .. list-table::
@@ -555,8 +555,7 @@ names another run.
        XCK passes the difference into n1 (by hand 32 to 83 mV high at 5 us, ss_cold, 5 mA).
      - high
      - k floats through the wake and rides on n1, held at the gate only while EN is low.
-     - wake_time 3.34 us, wake_overshoot_light 20.1 mV (27.3 mV with k returned from
-       power-up, ``signoff sim`` of that drawing), pg_after_regulation 0.39 us,
+     - wake_time 3.34 us, wake_overshoot_light 20.1 mV, pg_after_regulation 0.39 us,
        phase_margin_held 35.5 deg. Met.
    * - L2
      - The charge lent to n1 returns as k relaxes. By hand, a second droop of 60 to 90 mV about
@@ -564,9 +563,8 @@ names another run.
      - high
      - None in this step. The full steps show it, inside 1.08 to 1.32 V. A level-driven pull
        of n1 would buy the settling back.
-     - load_step prints VOUT from 0.5 to 5 us after the full step, 1135.0 to 1154.2 mV
-       (1193.1 mV at ff_hot, 1.98 V before the change, trial deck), and after its release,
-       1228.3 to 1264.7 mV. retention_through_core_reset, whose window starts 3 us after a
+     - load_step prints VOUT from 0.5 to 5 us after the full step, 1135.0 to 1154.2 mV, and
+       after its release, 1228.3 to 1264.7 mV. retention_through_core_reset, whose window starts 3 us after a
        full step, reads 1184.9 mV (at least 1176). The 0.5 to 1 mA undershoot rows stay met
        (45.6 to 47.7 mV), since the first dip remains the lowest point. Open.
    * - L3

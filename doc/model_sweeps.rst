@@ -29,74 +29,74 @@ tt
      - UGF error, %
      - Status
    * - 0.5
-     - 1119.88
-     - 60.06
-     - 1111.20
-     - 60.73
-     - 0.78
+     - 1103.45
+     - 59.89
+     - 1086.84
+     - 60.61
+     - 1.53
      - met
    * - 1
-     - 1635.90
-     - 64.23
-     - 1624.55
-     - 64.67
-     - 0.70
-     - met
-   * - 1.5
-     - 2048.06
-     - 66.05
-     - 2029.53
-     - 66.41
+     - 1611.43
+     - 64.10
+     - 1596.85
+     - 64.61
      - 0.91
      - met
+   * - 1.5
+     - 2016.93
+     - 65.96
+     - 1994.94
+     - 66.38
+     - 1.10
+     - met
    * - 2
-     - 2398.66
-     - 67.13
-     - 2370.76
-     - 67.50
-     - 1.18
+     - 2361.60
+     - 67.06
+     - 2328.14
+     - 67.49
+     - 1.44
      - met
    * - 2.5
-     - 2706.03
-     - 67.89
-     - 2668.02
-     - 68.30
-     - 1.42
+     - 2663.37
+     - 67.83
+     - 2617.79
+     - 68.32
+     - 1.74
      - met
    * - 3
-     - 2980.12
-     - 68.49
-     - 2932.04
-     - 68.95
-     - 1.64
+     - 2931.97
+     - 68.42
+     - 2874.74
+     - 69.00
+     - 1.99
      - met
    * - 3.5
-     - 3226.96
-     - 69.00
-     - 3169.55
-     - 69.53
-     - 1.81
+     - 3173.51
+     - 68.93
+     - 3105.49
+     - 69.60
+     - 2.19
      - met
    * - 4
-     - 3450.81
-     - 69.47
-     - 3384.41
-     - 70.06
-     - 1.96
+     - 3391.93
+     - 69.40
+     - 3314.24
+     - 70.16
+     - 2.34
      - met
    * - 4.5
-     - 3654.58
-     - 69.92
-     - 3579.86
-     - 70.58
-     - 2.09
+     - 3590.26
+     - 69.84
+     - 3503.84
+     - 70.69
+     - 2.47
      - met
    * - 5
-     - 3840.42
-     - 70.38
-     - 3758.09
-     - 71.09
-     - 2.19
+     - 3770.65
+     - 70.29
+     - 3676.44
+     - 71.21
+     - 2.56
      - met
 
 ss_cold
@@ -113,74 +113,74 @@ ss_cold
      - UGF error, %
      - Status
    * - 0.5
-     - 1195.33
-     - 62.38
-     - 1191.51
-     - 62.81
-     - 0.32
+     - 1179.16
+     - 62.24
+     - 1174.80
+     - 62.70
+     - 0.37
      - met
    * - 1
-     - 1745.09
-     - 65.86
-     - 1735.85
-     - 66.08
-     - 0.53
+     - 1723.06
+     - 65.69
+     - 1707.44
+     - 66.05
+     - 0.91
      - met
    * - 1.5
-     - 2101.71
-     - 66.39
-     - 2153.10
-     - 67.79
-     - -2.39
+     - 2144.65
+     - 67.38
+     - 2114.59
+     - 67.81
+     - 1.42
      - met
    * - 2
-     - 2526.73
-     - 68.73
-     - 2495.40
-     - 69.07
-     - 1.26
+     - 2491.99
+     - 68.57
+     - 2447.93
+     - 69.11
+     - 1.80
      - met
    * - 2.5
-     - 2826.08
-     - 69.76
-     - 2784.30
-     - 70.18
-     - 1.50
+     - 2782.64
+     - 69.68
+     - 2728.93
+     - 70.25
+     - 1.97
      - met
    * - 3
-     - 3082.51
-     - 70.74
-     - 3031.12
-     - 71.24
-     - 1.70
+     - 3033.34
+     - 70.66
+     - 2968.86
+     - 71.35
+     - 2.17
      - met
    * - 3.5
-     - 3302.93
-     - 71.75
-     - 3243.01
-     - 72.31
-     - 1.85
+     - 3248.08
+     - 71.66
+     - 3174.24
+     - 72.44
+     - 2.33
      - met
    * - 4
-     - 3491.73
-     - 72.81
-     - 3423.78
-     - 73.42
-     - 1.98
+     - 3431.14
+     - 72.71
+     - 3349.44
+     - 73.58
+     - 2.44
      - met
    * - 4.5
-     - 3651.63
-     - 74.64
-     - 3576.77
-     - 74.60
-     - 2.09
+     - 3585.20
+     - 73.83
+     - 3496.87
+     - 74.77
+     - 2.53
      - met
    * - 5
-     - 3784.07
-     - 75.87
-     - 3702.61
-     - 75.87
-     - 2.20
+     - 3711.74
+     - 75.06
+     - 3618.15
+     - 76.05
+     - 2.59
      - met
 
 ff_hot
@@ -197,74 +197,74 @@ ff_hot
      - UGF error, %
      - Status
    * - 0.5
-     - 1035.94
-     - 56.27
-     - 1027.09
-     - 57.01
-     - 0.86
+     - 1013.85
+     - 55.86
+     - 974.96
+     - 56.45
+     - 3.99
      - met
    * - 1
-     - 1494.35
-     - 61.75
-     - 1484.79
-     - 62.25
-     - 0.64
+     - 1464.70
+     - 61.48
+     - 1432.63
+     - 62.16
+     - 2.24
      - met
    * - 1.5
-     - 1867.12
-     - 64.16
-     - 1853.33
-     - 64.53
-     - 0.74
+     - 1831.01
+     - 63.95
+     - 1798.49
+     - 64.54
+     - 1.81
      - met
    * - 2
-     - 2188.70
-     - 65.57
-     - 2168.23
-     - 65.89
-     - 0.94
+     - 2146.70
+     - 65.39
+     - 2109.88
+     - 65.93
+     - 1.75
      - met
    * - 2.5
-     - 2474.55
-     - 66.50
-     - 2446.10
-     - 66.82
-     - 1.16
+     - 2427.26
+     - 66.35
+     - 2384.00
+     - 66.87
+     - 1.81
      - met
    * - 3
-     - 2733.23
-     - 67.17
-     - 2696.25
-     - 67.53
-     - 1.37
+     - 2681.06
+     - 67.04
+     - 2630.34
+     - 67.59
+     - 1.93
      - met
    * - 3.5
-     - 2969.94
-     - 67.69
-     - 2924.32
-     - 68.10
-     - 1.56
+     - 2913.27
+     - 67.58
+     - 2854.72
+     - 68.17
+     - 2.05
      - met
    * - 4
-     - 3188.19
-     - 68.12
-     - 3134.25
-     - 68.58
-     - 1.72
+     - 3127.25
+     - 68.01
+     - 3060.91
+     - 68.65
+     - 2.17
      - met
    * - 4.5
-     - 3390.63
-     - 68.49
-     - 3328.58
-     - 69.01
-     - 1.86
+     - 3325.64
+     - 68.39
+     - 3251.62
+     - 69.09
+     - 2.28
      - met
    * - 5
-     - 3579.05
-     - 68.82
-     - 3509.25
-     - 69.39
-     - 1.99
+     - 3510.06
+     - 68.73
+     - 3428.76
+     - 69.49
+     - 2.37
      - met
 
 Output noise
@@ -287,48 +287,48 @@ each from a .noise run of the blocks, and the divider's thermal noise, integrate
      - Status
    * - tt
      - 0.5
-     - 124.8
-     - 124.5
+     - 125.5
+     - 125.3
      - 3259
      - 331
-     - 172
+     - 173
      - met
    * - tt
      - 5
-     - 109.9
-     - 109.5
+     - 110.7
+     - 110.9
      - 3259
      - 331
-     - 168
+     - 169
      - met
    * - ss_cold
      - 0.5
-     - 108.3
-     - 108.4
+     - 108.8
+     - 108.8
      - 3008
      - 307
      - 159
      - met
    * - ss_cold
      - 5
-     - 95.0
-     - 94.7
+     - 95.8
+     - 96.6
      - 3008
      - 307
-     - 153
+     - 154
      - met
    * - ff_hot
      - 0.5
-     - 146.0
-     - 145.4
+     - 147.9
+     - 148.6
      - 3526
      - 355
-     - 185
+     - 186
      - met
    * - ff_hot
      - 5
-     - 126.3
-     - 125.7
+     - 127.0
+     - 127.0
      - 3526
      - 355
      - 181
@@ -355,58 +355,58 @@ held node's current per volt of VIN. The specification sets no limit.
      - PSRR at 1 MHz, dB (transistors)
    * - tt
      - 0.5
-     - 66.0
-     - 26.0
-     - 6.5
-     - -1.1
-     - 28.4
-     - 46.00
-     - -0.91
+     - 65.9
+     - 25.9
+     - 6.4
+     - -1.2
+     - 28.5
+     - 45.96
+     - -0.99
    * - tt
      - 5
-     - 65.7
-     - 25.7
-     - 6.5
-     - -1.1
-     - 7.6
+     - 65.6
+     - 25.6
+     - 6.3
+     - -1.3
+     - 7.7
      - 45.52
-     - -1.26
+     - -1.41
    * - ss_cold
      - 0.5
-     - 64.5
-     - 24.6
-     - 5.4
-     - -0.9
-     - 27.2
-     - 44.50
-     - -0.72
+     - 64.4
+     - 24.4
+     - 5.2
+     - -1.0
+     - 27.3
+     - 44.45
+     - -0.81
    * - ss_cold
      - 5
-     - 63.8
-     - 23.8
-     - 5.0
-     - -1.0
+     - 63.6
+     - 23.7
+     - 4.8
+     - -1.2
      - 7.3
-     - 43.21
-     - -1.53
+     - 43.35
+     - -1.68
    * - ff_hot
      - 0.5
-     - 67.8
-     - 27.8
-     - 8.0
-     - -1.4
-     - 29.9
-     - 47.73
+     - 67.6
+     - 27.6
+     - 7.8
+     - -1.6
+     - 30.0
+     - 47.68
      - -1.18
    * - ff_hot
      - 5
-     - 67.6
-     - 27.6
-     - 8.1
-     - -1.3
-     - 8.6
-     - 47.46
-     - -1.31
+     - 67.4
+     - 27.4
+     - 7.9
+     - -1.5
+     - 8.7
+     - 47.42
+     - -1.48
 
 Misses
 ------

@@ -845,6 +845,18 @@ def limits_section(step, release, pending_items, edge, results):
     return "\n".join(text)
 
 
+def unmet_rows(results, pending_rows):
+    """Lines for the rows that are not met and stand in signoff/pending, and the names of those that
+    are not met and do not. A stretch row gates nothing, and signoff refuses a pending row for it,
+    so a missed stretch row shows in the results table alone."""
+    unmet = [result for result in results if result.status not in ("met", "met (stretch)")]
+    listed = [f"- {result.row.name}: {pending_rows[result.row.name]}" for result in unmet
+              if result.row.name in pending_rows]
+    unexplained = [result.row.name for result in unmet
+                   if result.row.name not in pending_rows and not result.row.stretch]
+    return listed, unexplained
+
+
 def plots_section(run_commit, sweeps):
     made = json.loads(MADE.read_text()) if MADE.is_file() else {}
     text = []
@@ -885,10 +897,7 @@ def write(run, sweeps_folder):
                 f"{corner['vdd']} V", f"{corner['temp']} C", f"{corner['params']['vcore']} V"]
                for corner in corners_of(CONFIGS["ldo"])]
     source = run_sentence(commit, version, (verdict, core_verdict))
-    open_rows = [f"- {result.row.name}: {pending_rows[result.row.name]}" for result in results
-                 if result.status not in ("met", "met (stretch)") and result.row.name in pending_rows]
-    unexplained = [result.row.name for result in results
-                   if result.status not in ("met", "met (stretch)") and result.row.name not in pending_rows]
+    open_rows, unexplained = unmet_rows(results, pending_rows)
     if unexplained:
         raise DatasheetError(f"rows not met and not in signoff/pending: {unexplained}")
     sections = [

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
 from refusal import assert_refused  # noqa: E402
-from datasheet import (DatasheetError, bench_netlist, deck_netlist, number, place, read_pending,  # noqa: E402
-                       read_spec_table, read_sweep, read_sweeps, read_values, results_of, worst)
+from datasheet import (DatasheetError, Result, Row, bench_netlist, deck_netlist, number, place, read_pending,  # noqa: E402
+                       read_spec_table, read_sweep, read_sweeps, read_values, results_of, unmet_rows, worst)
 
 CASES = ROOT / "tests/cases/datasheet"
 SPEC = CASES / "run/ldo/spec"
@@ -256,3 +256,19 @@ def test_the_command_refuses_a_run_that_is_not_there(tmp_path):
                            "--no-model"], capture_output=True, text=True)
     assert_refused(done)
     assert "report.json" in done.stderr
+
+
+# ROWS NOT MET
+
+def result(name, status, stretch=False):
+    return Result(Row(name, name, "bench.figure", stretch=stretch), "ldo", "at most 1", "", status)
+
+
+def test_unmet_rows_need_pending_unless_stretch():
+    results = [result("kept", "met"), result("goal", "missed (stretch)", stretch=True),
+               result("ratio", "missed"), result("step", "missed"), result("noise", "met (stretch)")]
+    listed, unexplained = unmet_rows(results, {"ratio": "out of reach"})
+    assert listed == ["- ratio: out of reach"]
+    assert unexplained == ["step"]
+    listed, unexplained = unmet_rows(results[::-1], {"ratio": "out of reach", "step": "open"})
+    assert listed == ["- step: open", "- ratio: out of reach"] and unexplained == []

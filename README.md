@@ -59,68 +59,76 @@ Icarus, and drives the latches through kit inverters (sg13g2_inv_1).
 
 ## Results
 
-The table below and the datasheet are still those of the third pass (commit 86b3bec), before the
-transient assist and the redrawn core, and were not written again in this pass. The figures of
-the assist's rows, from the full `signoff run signoff/ldo.toml` of commit c507799 on the extracted
-core, are: lowest VOUT on the 0.5 to 5 mA step and its release 1097.0 mV (at least 1080), highest
-1288.8 mV (at most 1320), the gate at 90 % of its travel after 50.4 ns on the step and 53.5 ns on
-the release (at most 100), the 0.5 to 1 mA undershoot 47.2 mV (at most 54.1, goal 25, missed),
-ground current 22.4 uA (goal 25), phase margin 57.0 deg, held margin 35.7 deg, NCC margin
-19.4 dB and output error -0.96 % at 3 sigma.
+The table below and the datasheet are written by `make datasheet` from the run that the table
+names, the clean-clone `.ci/run` of commit 6f45c75. The curves in doc/plots and the model's sweeps
+in doc/model_sweeps.rst come from the same sources. The goal of 25 mV for the 0.5 to 1 mA
+undershoot is a stretch row and is missed, with its attempts in the design notes.
 
 <!-- results: written by scripts/datasheet.py -->
-Figures from the `signoff run signoff/ldo.toml` (SIGNOFF OPEN) and `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), signoff 1.6c, on the sources of commit 86b3bec, as in the [datasheet](doc/datasheet.md).
+Figures from the `signoff run signoff/ldo.toml` (SIGNOFF OPEN) and `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), signoff 1.6c, on the sources of commit 6f45c75, as in the [datasheet](doc/datasheet.md).
 
 Each figure is the worst over the row's conditions. The netlist column is read from the decks that the run left: extracted means that the bench simulates ldo_core from its layout's extraction, with the other blocks as schematic, schematic means that it uses no drawn block, model means the Python loop model, and logic a bench of the sequencer that simulates no corner. The table that signoff writes says "on the schematic" for every row, because the configuration is of kind models. Kind tells the specification's rows (spec and stretch) from the project's own rows and the drawn core's row.
 
 | Row | Kind | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ground current at 0.5 mA load (from a settled transient) | spec | at most 60 uA | 21.4 uA | tt | extracted | met |
-| power-down input current from VIN at 85 C | spec | at most 200 nA | 6.95 nA | ff_hot | extracted | met |
-| enable to within 2% of final output at 5 mA | spec | at most 5 us | 3.37 us | ss_cold | extracted | met |
-| undershoot for 0.5 to 1 mA in 50 ns into 1 nF | spec | at most 200 mV | 54.1 mV | ff_hot, 1.62 V | extracted | met |
-| loop phase margin from 0.5 to 5 mA | spec | at least 50 deg | 57.9 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
-| loop UGF at 0.5 mA over that with CN removed and the Miller capacitor re-tuned to equal margin | spec | at least 1.3 | 0.948 | tt | extracted and schematic | out of reach |
-| untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch | spec | at least -2 %, at most 2 % | -1.07 % | ss_cold, 5 mA, 85 C, 1.62 V, 3sigma of 20 samples | extracted | met |
-| the same load step, stretch limit | stretch | at most 150 mV | 54.1 mV | ff_hot, 1.62 V | extracted | met (stretch) |
-| output noise from 10 Hz to 1 MHz by .noise at 0.5 mA | stretch | at most 250 uVrms | 124.9 uVrms | tt | extracted | met (stretch) |
-| whole circuit: wakes under its sequencer and regulates, output at the end of the run | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | tt | extracted | met |
-| whole circuit at every corner | spec | at least 1176 mV, at most 1224 mV | 1199.8 mV | tt | extracted | met |
-| gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample | spec | at least 3 dB | 17.6 dB | ss_cold, 0.5 mA, 1.98 V, sample 1 | extracted | met |
+| ground current at 0.5 mA load (from a settled transient) | spec | at most 60 uA | 22.4 uA | tt | extracted | met |
+| power-down input current from VIN at 85 C | spec | at most 200 nA | 7.55 nA | ff_hot | extracted | met |
+| enable to within 2% of final output at 5 mA | spec | at most 5 us | 3.34 us | ss_cold | extracted | met |
+| undershoot for 0.5 to 1 mA in 50 ns into 1 nF | spec | at most 200 mV | 47.7 mV | ff_hot, 1.62 V | extracted | met |
+| loop phase margin from 0.5 to 5 mA | spec | at least 50 deg | 56.5 deg | ff_hot, 0.5 mA, 1.98 V | extracted | met |
+| loop UGF at 0.5 mA over that with CN removed and the Miller capacitor re-tuned to equal margin | spec | at least 1.3 | 0.935 | tt | extracted and schematic | out of reach |
+| untrimmed output error over line, load and temperature, mean and 3 sigma of mismatch | spec | at least -2 %, at most 2 % | -0.762 % | ss_cold, 5 mA, 85 C, 1.62 V, 3sigma of 20 samples | extracted | met |
+| the same load step, stretch limit | stretch | at most 150 mV | 47.7 mV | ff_hot, 1.62 V | extracted | met (stretch) |
+| output noise from 10 Hz to 1 MHz by .noise at 0.5 mA | stretch | at most 250 uVrms | 125.3 uVrms | tt | extracted | met (stretch) |
+| whole circuit: wakes under its sequencer and regulates, output at the end of the run | spec | at least 1176 mV, at most 1224 mV | 1203.7 mV | tt | extracted | met |
+| whole circuit at every corner | spec | at least 1176 mV, at most 1224 mV | 1203.7 mV | tt | extracted | met |
+| gain margin of the negative-capacitance local loop at the pass gate (return ratio at 0 deg), worst mismatch sample | spec | at least 3 dB | 18.3 dB | ss_cold, 0.5 mA, 1.98 V, sample 2 | extracted | met |
 | constant-gm bias: enable to within 10% of its final current, from a transient | spec | at most 1 us | 0.602 us | ss_cold, 1.62 V | schematic | met |
-| loop model's UGF against the transistors, absolute error, 0.5 and 5 mA | spec | at most 15 % | 1.99 % | ss_cold, 5 mA | model | met |
+| loop model's UGF against the transistors, absolute error, 0.5 and 5 mA | spec | at most 15 % | 3.99 % | ff_hot, 0.5 mA | model | met |
 | failed checks of the sequencer's self-checking bench and reset test in Icarus | spec | at most 0 | 0 | tt | logic | met |
-| checks that the sequencer's bench ran | spec | at least 1 | 63280 | tt | logic | met |
+| checks that the sequencer's bench ran | spec | at least 1 | 71211 | tt | logic | met |
 | worst setup slack of the routed sequencer at the slow corner, 5% derate | spec | at least 0 ns | 98.9 ns | tt | logic | met |
 | worst hold slack of the routed sequencer at the fast corner, 5% derate | spec | at least 0 ns | 0.108 ns | tt | logic | met |
 | routing violations of the sequencer after detailed route | spec | at most 0 | 0 | tt | logic | met |
-| loop phase margin with the NCC input held, as in the wake before en_ncg | project | at least 30 deg | 36.5 deg | ff_hot, 0.5 mA, NCC input held | extracted | met |
-| power-good edge less the time of entering 2% of the final output, at 5 mA | project | at least 0 us | 1.44 us | ss_cold | extracted | met |
-| output overshoot of a wake at 0.5 mA | project | at most 24 mV | 19.5 mV | ff_hot, 0.5 mA | extracted | met |
-| lowest output through an RST_N pulse at 5 mA and a loss and return of VCORE with RST_N low | project | at least 1176 mV | 1199.8 mV | ff_hot | extracted | met |
+| loop phase margin with the NCC input held, as in the wake before en_ncg | project | at least 30 deg | 35.5 deg | ff_hot, 0.5 mA, NCC input held | extracted | met |
+| power-good edge less the time of entering 2% of the final output, at 5 mA | project | at least 0 us | 0.391 us | ff_hot | extracted | met |
+| output overshoot of a wake at 0.5 mA | project | at most 24 mV | 20.1 mV | ff_hot, 0.5 mA | extracted | met |
+| lowest output through an RST_N pulse at 5 mA and a loss and return of VCORE with RST_N low | project | at least 1176 mV | 1184.9 mV | ff_hot | extracted | met |
 | enables that come up set when VIN ramps with VCORE at 0, any mismatch sample | project | at most 0 | 0 | tt, sample 1 | extracted | met |
-| VIN current after a VIN ramp with VCORE at 0, any mismatch sample | project | at most 200 nA | 9.53 nA | ff_hot, sample 7 | extracted | met |
+| VIN current after a VIN ramp with VCORE at 0, any mismatch sample | project | at most 200 nA | 10.2 nA | ff_hot, sample 8 | extracted | met |
 | smallest Vds less Vdsat of the stage-1 tail, folding sinks, cascodes and mirror output, the stage-2 sink and the NCC tail, boost on and off, read on the schematic core | project | at least 50 mV | 68.3 mV | ss_cold, 5 mA, NCC input held, 1.62 V | schematic | met |
 | stage1_headroom at slow transistors and passives with 85 C, 1.62 V and 5 mA, a crossing of the ranges where the pass device is nearest to leaving saturation | project | at least 50 mV | 59.3 mV | ss_cold, 5 mA, NCC input released, 85 C, 1.62 V | schematic | met |
-| output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip | project | at least -2 %, at most 2 % | 0.000417 % | tt | extracted | met |
+| output 20 us after VIN returns from a 1 us dip to 1.0 V at 5 mA, against the output before the dip | project | at least -2 %, at most 2 % | 0.000667 % | tt | extracted | met |
 | bias diode current (0.5 uA unit at tt) at the end of the VIN dip run, with no new EN edge | project | at least 0.1 uA | 0.387 uA | ss_cold | extracted | met |
-| NCC input's distance from its bias 190 us after a load change from 0.5 to 5 mA, and after the change back | project | at most 10 mV | 0.715 mV | ss_cold | extracted | met |
-| NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV | project | at most 20 mV | 7.82 mV | ss_cold | extracted | met |
+| NCC input's distance from its bias 190 us after a load change from 0.5 to 5 mA, and after the change back | project | at most 10 mV | 0.646 mV | ss_cold | extracted | met |
+| NCC input's distance from its bias at the PG edge of a wake at 5 mA; a third of the NCC pair's linear input range, about 60 mV | project | at most 20 mV | 10.3 mV | ss_cold | extracted | met |
 | EN to en_ncg set through the sequencer, a kit inverter and its latch, at the line extremes (edge 34 is 4.25 us) | project | at most 4.5 us | 4.2 us | ss_cold, 1.62 V | schematic | met |
-| power-down input current from reset at both ends of temperature and VIN | project | at most 200 nA | 6.95 nA | ff_hot, 85 C, 1.98 V | extracted | met |
-| input current 30 us after a power-down that follows a wake, both ends of VIN and temperature | project | at most 200 nA | 10.7 nA | ff_hot, 85 C, 1.98 V | extracted | met |
-| model's NCC gain K at 1 MHz, from ldo_ncc's own .ac with the core's extracted wiring; CN's negative part is (K - 1) CN, so 1.6 keeps 0.6 of the cancellation designed at K = 2, and 2.4 is the drawn core's ncc_gain bound | project | at least 1.6, at most 2.4 | 2.19 | ff_hot, 0.5 mA | model | met |
-| NCC gain from the gate sense input to the CN plate at 1 MHz, core alone | core | at least 1.6, at most 2.4 | 2.18 | ff_hot | extracted | met |
+| power-down input current from reset at both ends of temperature and VIN | project | at most 200 nA | 7.55 nA | ff_hot, 85 C, 1.98 V | extracted | met |
+| input current 30 us after a power-down that follows a wake, both ends of VIN and temperature | project | at most 200 nA | 29.2 nA | ff_hot, 85 C, 1.62 V | extracted | met |
+| model's NCC gain K at 1 MHz, from ldo_ncc's own .ac with the core's extracted wiring; CN's negative part is (K - 1) CN, so 1.6 keeps 0.6 of the cancellation designed at K = 2, and 2.4 is the drawn core's ncc_gain bound | project | at least 1.6, at most 2.4 | 2.18 | ff_hot, 0.5 mA | model | met |
+| lowest output on a 0.5 to 5 mA step in 50 ns and its release, the 1.2 V domain's window | project | at least 1080 mV | 1095.7 mV | ss_cold, 1.62 V | extracted | met |
+| highest output on a 0.5 to 5 mA step in 50 ns and its release, the 1.2 V domain's window | project | at most 1320 mV | 1289.5 mV | ss_cold, 1.62 V | extracted | met |
+| pass gate at 90 % of its travel after the start of a 0.5 to 5 mA edge of 50 ns | project | at most 100 ns | 50.7 ns | ss_cold, 1.62 V | extracted | met |
+| pass gate at 90 % of its travel after the start of a 5 to 0.5 mA edge of 50 ns | project | at most 100 ns | 53.6 ns | ss_cold, 1.62 V | extracted | met |
+| undershoot for 0.5 to 1 mA in 50 ns with the transient assist, no worse than the 54.1 mV of the design without it | project | at most 54.1 mV | 47.7 mV | ff_hot, 1.62 V | extracted | met |
+| undershoot for 0.5 to 1 mA in 50 ns, the transient assist's goal | stretch | at most 25 mV | 47.7 mV | ff_hot, 1.62 V | extracted | missed (stretch) |
+| mean output over the last 10 us of a 30 us load train from 0.5 mA to 1 or 5 mA, 50 ns edges, 50 % duty, at 0.5, 1 and 2 MHz; a load inside the range, so the output's DC limit of 2 % | project | at least 1176 mV, at most 1224 mV | 1201.8 mV | ss_cold, 0.5 to 5 mA, 2 MHz, 1.98 V | extracted | met |
+| output at 0.5 mA from the settled transient of the ground-current bench; the main function on its shortest bench | project | at least 1176 mV, at most 1224 mV | 1200 mV | tt | extracted | met |
+| ground current at 0.5 mA load with the transient assist, its goal | stretch | at most 25 uA | 22.4 uA | tt | extracted | met (stretch) |
+| NCC gain from the gate sense input to the CN plate at 1 MHz, core alone | core | at least 1.6, at most 2.4 | 2.17 | ff_hot | extracted | met |
 
 Printed figures that no row holds, from the same run:
 
 | Figure | Value | Where | Bench | Netlist |
 |---|---|---|---|---|
-| Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71) | 0.70 to 0.70 | tt, 0.5 mA, both VIN | loop | extracted |
-| highest Q, 0.5 to 5 mA | 0.74 | ff_hot, 0.5 mA, 1.98 V | loop | extracted |
-| highest Q with the NCC input held | 1.39 | ff_hot, 0.5 mA, NCC input held | loop | extracted |
-| lowest VOUT on the 0.5 to 5 mA step in 50 ns | 966 mV | ff_hot, 1.62 V | load_step | extracted |
-| highest VOUT on the release, 5 to 0.5 mA in 50 ns | 1471 mV | ff_hot, 1.62 V | load_step | extracted |
+| Q of the dominant closed-loop pair at tt, 0.5 mA (flat is 0.71) | 0.70 to 0.72 | tt, 0.5 mA, both VIN | loop | extracted |
+| highest Q, 0.5 to 5 mA | 0.75 | ff_hot, 0.5 mA, 1.62 V | loop | extracted |
+| highest Q with the NCC input held | 1.46 | ff_hot, 0.5 mA, NCC input held | loop | extracted |
+| lowest VOUT on the 0.5 to 5 mA step in 50 ns | 1096 mV | ss_cold, 1.62 V | load_step | extracted |
+| highest VOUT on the release, 5 to 0.5 mA in 50 ns | 1290 mV | ss_cold, 1.62 V | load_step | extracted |
+| lowest VOUT from 0.5 to 5 us after the 0.5 to 5 mA step | 1135 mV | ss_cold, 1.62 V | load_step | extracted |
+| highest VOUT from 0.5 to 5 us after the release | 1265 mV | ff_hot, 1.62 V | load_step | extracted |
+| mean VOUT over the first 4 us of a load train (the row holds its last 10 us) | 1172 to 1239 mV | tt, 0.5 to 1 mA, 2 MHz, 1.98 V; ss_cold, 0.5 to 5 mA, 2 MHz, 1.98 V | load_train | extracted |
 <!-- end of results -->
 
 ![Loop gain at tt](doc/plots/loop_tt.png)
@@ -177,8 +185,8 @@ and the layout fault.
 
 | Figure | Value | Run |
 |---|---|---|
-| area, extracted | 49,935 um2 | `signoff run signoff/ldo_core.toml -j 2 --out build/assist2/core` (SIGNOFF PASS) |
-| wiring capacitance, extracted | 2,409 fF | same run |
+| area, extracted | 61,243 um2 | `signoff run signoff/ldo_core.toml` in the clean-clone `.ci/run` of commit 6f45c75 (SIGNOFF PASS) |
+| wiring capacitance, extracted | 2,582 fF | same run |
 | NCC gain at 1 MHz, extracted (schematic) | tt 2.10 (2.14), ss_cold 1.98 (2.03), ff_hot 2.17 (2.23) | same run; schematic from `signoff sim signoff/ldo_core.toml core_ncc_gain -j 2 --schematic` |
 | LU.b, largest N+ distance to a tie, drawn layout (the GDS that is extracted) | 11.40 um of 20 um | `make layout-rules` |
 | smallest wide-line spacing margin, drawn layout | Metal2, Metal3 and Metal4 0.16 um, Metal5 3.26 um, Metal1 2.84 um | `make layout-rules` |
@@ -186,17 +194,18 @@ and the layout fault.
 `layout/wiring.py` reads the wiring of the high-impedance nets from an extraction (`signoff
 extract signoff/ldo_core.toml ldo_core`, then `python3 layout/wiring.py
 build/extracted/ldo_core.spice`). Before is the drawing of commit 23bb509, without the assist,
-and after is this one. The coupling column sums ncg, ncgb, pb, vcnb, en, enb, vref and vramp.
+and after is this one, with the assist and XCK. The coupling column sums ncg, ncgb, pb, vcnb, en, enb, vref and vramp.
 
 | Net | Total before, fF | Coupling before, fF | Total after, fF | Coupling after, fF |
 |---|---|---|---|---|
-| n1 | 135.1 | 39.8 (pb 14.4, ncgb 12.8, vcnb 11.3) | 164.3 | 6.0 (pb 5.0) |
-| d1 (xea_d1) | 76.1 | 20.1 (en 9.6, ncg 9.5) | 40.9 | 0.6 |
-| vfb | 74.6 | 42.9 (vref 31.5) | 34.6 | 1.8 |
+| n1 | 135.1 | 39.8 (pb 14.4, ncgb 12.8, vcnb 11.3) | 186.9 | 6.2 (pb 5.0) |
+| d1 (xea_d1) | 76.1 | 20.1 (en 9.6, ncg 9.5) | 41.1 | 0.6 |
+| vfb | 74.6 | 42.9 (vref 31.5) | 34.7 | 1.9 |
 | NCC input (xncc_ni) | 76.1 | 0.5 | 65.7 | 0.2 |
 
-Of n1's 164.3 fF, 42 fF is Cm's cover. Most of what remains to pb is XMPC's own gate, which lies
-over its n1 well.
+n1 carries Cm's cover (42 fF in the drawing before XCK) and, since XCK, that capacitor's top-plate
+tab and cover as well, which added 22.6 fF. Most of what remains to pb is XMPC's own gate, which
+lies over its n1 well.
 
 ## Use
 
@@ -228,12 +237,11 @@ rejection. `make model-sweeps` runs it over load at each corner and writes doc/m
 (about 5 minutes on 3 cores, outside CI).
 
 CI runs `.ci/run`, which installs the Python packages, runs `make check`, prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last run, on a clean clone of commit c507799
-with an empty HOME, took 4030 s on 8 cores, over the 30 minutes that CI aims at. The spec rows took
-1641 s and the planted faults 2339 s, because each fault reruns its row at every corner one
-simulation at a time, and the two circuit faults rerun the 100 us load-step deck at six points.
-That run failed only the faults check, on cm_on_gate (see the design notes, Drawn core with the
-assist); the fault's row was changed after it, and `.ci/run` was not run again in full.
+signoff/pending and fails on SIGNOFF FAIL or ERROR. Its last run, on a clean clone of commit 6f45c75
+with an empty HOME, passed in 1989 s on 8 cores, a little over the 30 minutes that CI aims at. The
+spec rows took 1438 s and the planted faults 503 s. Each fault reruns its row at every corner.
+cm_on_gate reruns the ground-current bench at tt alone, and assist_blind the 100 us load-step deck
+at six points, the longest that a fault still reruns.
 
 `signoff` is a required tool, installed on the machine and never part of this project. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
