@@ -38,7 +38,7 @@ XMRG gate rg vin vin sg13_hv_pmos w=16u l=0.45u ng=4 as=5.44p ad=5.44p ps=34.72u
 XMRX rg ncg vin vin sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ off until en_ncg
 
 * N1 COUPLING
-* The two sides' charges never balance exactly, and stage 1 can return only about 0.1 uA of
+* The two sides' charges never balance exactly, and stage 1 can return only about 0.15 uA of
 * average current into n1 within the output error. The outputs therefore drive k, and k reaches
 * n1 only through XCK, so that a train of load edges leaves no net charge on n1. From en_ncg on,
 * XMKN and XMKP return k to the gate's level, over microseconds at most corners and tens of
