@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LOOP_DECK = ROOT / "benches/loop.sp"
 NCG_CORE = ROOT / "cells/ldo_core.spice"
 REFERENCE_CORE = ROOT / "benches/ldo_core_nocn.spice"
+# The bracket starts at 2.0 pF because below about 1 pF the assist's XCK, which stands across
+# stage 2 under its corner, outweighs Cm, and the comparison core has a right-half-plane pole.
 CM_SIDE_UM = (36.0, 120.0)  # search bracket of the comparison Cm, 2.0 to 21.6 pF
 
 # KIT'S TYPICAL MIM
