@@ -368,7 +368,8 @@ def place(where):
 
 def folder_place(name):
     """A run folder's name ('tt_iload_0.0005_vdd_1.62') as a place ('tt, 0.5 mA, 1.62 V')."""
-    return place(re.sub(r"_(iload|vdd|temp|ncg|iheavy|period)_", r" \1=", re.sub(r"_sample_(\d+)", r" sample \1", name)))
+    names = "|".join(SETTINGS)
+    return place(re.sub(rf"_({names})_", r" \1=", re.sub(r"_sample_(\d+)", r" sample \1", name)))
 
 
 def limit_text(row_limit, unit):
